@@ -1,0 +1,120 @@
+* ------------------------------------------------------------------------------
+* bias.spice   bias mirror, power-down and wake pulse
+* ------------------------------------------------------------------------------
+
+.subckt bias ibias pd vbp vbn vvar wake vdd vss
+
+* ------------------------------------------------------------------------------
+* Power-down buffer
+* ------------------------------------------------------------------------------
+
+* Logic pfets use l=0.25 because the l=0.15 pfet leaks about 50 nA/um at ff and 85 C.
+
+* input inverter, light load
+xpdb_p  pdb  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xpdb_n  pdb  pd   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
+* second inverter, twice as wide for the delays and switches
+xpdi_p  pdi  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.25 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
+xpdi_n  pdi  pdb  vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+
+* ------------------------------------------------------------------------------
+* Reference diode and power-down switches
+* ------------------------------------------------------------------------------
+
+* size fixed by the tail mirror, 100 uA
+xref    vbp  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
+* pin switch, 11 to 19 mV drop at 100 uA
+xpin    vbp  pdb  ibias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2  as=2.9    ad=1.45   ps=21.16  pd=10.58
+* pin clamp, under 10 mV with the sink on
+xclamp  ibias pdi vss vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=2  as=2.9    ad=1.45   ps=21.16  pd=10.58
+* vbp pull-up, only charges the diode gates
+xvbp_pu vbp  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+
+* ------------------------------------------------------------------------------
+* Buffer tail reference (vbn)
+* ------------------------------------------------------------------------------
+
+* copy of the reference, 100 uA
+xvbn_p  vbn  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
+* nfet diode at 5 uA/um, mirrored 12 times by the buffer tail
+xvbn_n  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
+* pull-down, no load current
+xvbn_pd vbn  pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
+
+* ------------------------------------------------------------------------------
+* Varactor gate bias (vvar)
+* ------------------------------------------------------------------------------
+
+* about 12 uA into 16 kOhm gives 0.2 V at tt
+xvar_p  vvar vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=16.3
+* pull-down, no load current
+xvar_pd vvar pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
+
+* ------------------------------------------------------------------------------
+* Wake pulse
+* ------------------------------------------------------------------------------
+
+* Both delays use MOS gate capacitance, which spreads much less over corners
+* than the MIM. The sense inverters trip near a third of vdd, where a discharge
+* from vdd is least sensitive to the threshold.
+
+* delay, about 132 kOhm and 0.38 pF for 60 ns at tt
+xwk_r   pdi  wk_rc vss    sky130_fd_pr__res_high_po_0p35 l=141.2
+xwk_c   vss  wk_rc vss vss sky130_fd_pr__nfet_01v8 w=9    l=5    nf=1  as=2.61   ad=2.61   ps=18.58  pd=18.58
+
+* sense, strong nfet and weak pfet for a low threshold, then a restoring inverter
+xwk_s1p wk_s1 wk_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  nf=1  as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+xwk_s1n wk_s1 wk_rc vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
+xwk_s2p wk_s2 wk_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xwk_s2n wk_s2 wk_s1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
+
+* nand of running and delay, logic sizes
+xwk_ap  wakeb pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xwk_bp  wakeb wk_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xwk_an  wakeb pdb   wk_x vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xwk_bn  wk_x  wk_s2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+
+* output, sized for the tail bypass switch gate
+xwk_op  wake wakeb  vdd vdd sky130_fd_pr__pfet_01v8 w=8    l=0.25 nf=2  as=2.32   ad=1.16   ps=17.16  pd=8.58
+xwk_on  wake wakeb  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
+
+* ------------------------------------------------------------------------------
+* Boost pulse
+* ------------------------------------------------------------------------------
+
+* The boost ends well before wake, so the reference diode alone sets the
+* filter capacitor's last tens of millivolts while the bypass is still closed.
+
+* delay, 0.43 of the wake delay, same capacitor
+xbs_r   pdi  bs_rc vss    sky130_fd_pr__res_high_po_0p35 l=60
+xbs_c   vss  bs_rc vss vss sky130_fd_pr__nfet_01v8 w=9    l=5    nf=1  as=2.61   ad=2.61   ps=18.58  pd=18.58
+
+* sense, as for wake
+xbs_s1p bs_s1 bs_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  nf=1  as=0.1218 ad=0.1218 ps=1.42   pd=1.42
+xbs_s1n bs_s1 bs_rc vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
+xbs_s2p bs_s2 bs_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xbs_s2n bs_s2 bs_s1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
+
+* nand of running and delay, logic sizes
+xbs_ap  boostb pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xbs_bp  boostb bs_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xbs_an  boostb pdb   bs_x vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+xbs_bn  bs_x   bs_s2 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
+
+* output, drives the boost sink and switch
+xbs_op  boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.25 nf=2  as=2.32   ad=1.16   ps=17.16  pd=8.58
+xbs_on  boost boostb vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
+
+* ------------------------------------------------------------------------------
+* Boost leg
+* ------------------------------------------------------------------------------
+
+* ten times the reference at its density
+xbl_p   bl_d vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=200  l=0.5  nf=40 as=30.45  ad=29     ps=222.18 pd=211.6
+* closes the diode, an nfet alone as vbp stays below 0.9 V
+xbl_sw  bl_d boost vbp vss sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
+* sink, about 1 mA, set for the least error over supply and corner
+xbl_k   vbp  boost vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 nf=1 as=0.7685 ad=0.7685 ps=5.88   pd=5.88
+
+.ends bias

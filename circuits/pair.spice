@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* pair.spice   cross-coupled NMOS pair of the tank
+* ------------------------------------------------------------------------------
+
+.subckt pair tankp tankn vss
+
+* cross-coupled devices
+* w 24 gives gm near 25 mS at 2.25 mA, twice the tank loss at ff_hot
+* l 0.15 keeps the gate and junction load on the tank small
+xleft  tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
++      ad=3.48 as=4.35 pd=2.32 ps=8.90
+xright tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
++      ad=3.48 as=4.35 pd=2.32 ps=8.90
+
+.ends pair

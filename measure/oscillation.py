@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------------
+# oscillation.py   frequency, amplitude and symmetry of the osc bench
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure.startup import StartupError, t90
+from measure.waveform import WaveformError, crossings, cycle_peaks, read_columns
+
+MIN_CYCLES = 3
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def _span(time, start, stop):
+    time = np.asarray(time, dtype=float)
+    lower = time[0] if start is None else start
+    upper = time[-1] if stop is None else stop
+    return (time >= lower) & (time <= upper)
+
+
+def frequency(time, vdiff, start=None, stop=None, cycles=None):
+    """Mean frequency in Hz from interpolated rising zero crossings.
+
+    Uses every whole cycle between start and stop, or the last cycles of them.
+    """
+    keep = _span(time, start, stop)
+    edges = crossings(np.asarray(time)[keep], np.asarray(vdiff)[keep], 0.0, "rising")
+    if cycles is not None:
+        edges = edges[-(cycles + 1):]
+    if edges.size < MIN_CYCLES + 1:
+        raise WaveformError(f"only {max(edges.size - 1, 0)} whole cycles for the frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(time, vdiff, start=None, stop=None):
+    """Mean differential peak amplitude, half of max minus min per cycle."""
+    keep = _span(time, start, stop)
+    _, high, low = cycle_peaks(np.asarray(time)[keep], np.asarray(vdiff)[keep])
+    if high.size < MIN_CYCLES:
+        raise WaveformError(f"only {high.size} whole cycles for the amplitude")
+    return float(np.mean(0.5 * (high - low)))
+
+
+def duty_error(time, outp, outn, start=None, stop=None):
+    """Distance of the differential output's high fraction from 50 %, in percent."""
+    keep = _span(time, start, stop)
+    time = np.asarray(time, dtype=float)[keep]
+    difference = np.asarray(outp, dtype=float)[keep] - np.asarray(outn, dtype=float)[keep]
+    rising = crossings(time, difference, 0.0, "rising")
+    falling = crossings(time, difference, 0.0, "falling")
+
+    fractions = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if inside.size != 1:
+            raise WaveformError(f"cycle at {begin:.4g} s has {inside.size} falling edges")
+        fractions.append((inside[0] - begin) / (end - begin))
+    if len(fractions) < MIN_CYCLES:
+        raise WaveformError(f"only {len(fractions)} whole cycles for the duty cycle")
+    return abs(float(np.mean(fractions)) - 0.5) * 100
+
+
+def imbalance(time, outp, outn, start=None, stop=None):
+    """|A(outp) - A(outn)| over their mean in percent, A the mean peak-to-peak.
+
+    Cycles are cut at the rising crossings of outp - outn, so both outputs
+    are averaged over exactly the same cycles.
+    """
+    keep = _span(time, start, stop)
+    time = np.asarray(time, dtype=float)[keep]
+    positive = np.asarray(outp, dtype=float)[keep]
+    negative = np.asarray(outn, dtype=float)[keep]
+    edges = crossings(time, positive - negative, 0.0, "rising")
+    if edges.size < MIN_CYCLES + 1:
+        raise WaveformError(f"only {max(edges.size - 1, 0)} whole cycles for the imbalance")
+
+    bounds = np.searchsorted(time, edges)
+    swings = {"outp": [], "outn": []}
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        for name, trace in (("outp", positive), ("outn", negative)):
+            segment = trace[begin:end]
+            swings[name].append(segment.max() - segment.min())
+    plus = float(np.mean(swings["outp"]))
+    minus = float(np.mean(swings["outn"]))
+    return abs(plus - minus) / (0.5 * (plus + minus)) * 100
+
+
+# ------------------------------------------------------------------------------
+# Bench summary
+# ------------------------------------------------------------------------------
+
+def summarize(directory, enable, window=100e-9):
+    """Figures of DIR/osc.dat as (lines, startup failure or None)."""
+    path = os.path.join(directory, "osc.dat")
+    time, startup, settled, outp, outn = read_columns(
+        path, ["time", "startup", "settled", "outp", "outn"])
+    start = time[-1] - window
+
+    lines = [
+        f"freq_mhz = {frequency(time, settled, start) / 1e6:.3f}",
+        f"vpk_v = {amplitude(time, settled, start):.4f}",
+        f"duty_error_pct = {duty_error(time, outp, outn, start):.3f}",
+        f"imbalance_pct = {imbalance(time, outp, outn, start):.3f}",
+    ]
+    try:
+        lines.append(f"t90_ns = {t90(time, startup, enable, settled) * 1e9:.2f}")
+    except StartupError as error:
+        reason = str(error).replace("=", " ")
+        return lines, reason
+    return lines, None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.oscillation")
+    parser.add_argument("directory")
+    parser.add_argument("--enable-ns", type=float, required=True)
+    parser.add_argument("--window-ns", type=float, default=100.0)
+    arguments = parser.parse_args(argv)
+
+    try:
+        lines, failure = summarize(arguments.directory, arguments.enable_ns * 1e-9,
+                                   arguments.window_ns * 1e-9)
+    except (WaveformError, ValueError) as error:
+        print(f"oscillation: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    if failure is not None:
+        print(f"startup failed: {failure}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# tuning.py   band coverage, Kvco and folds of the tuning bench
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+BANDS        = tuple(range(8))
+VCTRL        = (0.3, 0.6, 0.9, 1.2, 1.5)    # V
+CHANNEL_LOW  = 2400.0                       # MHz
+CHANNEL_HIGH = 2483.5                       # MHz
+CHANNEL      = 0.5 * (CHANNEL_LOW + CHANNEL_HIGH)
+MAX_OFFSET   = 10.0                         # mV, varactor gate against vvar
+
+
+class TuningError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    band: int
+    vctrl: float
+    freq_mhz: float
+    vpk_v: float
+    swing_mvpp: float
+    gate_offset_mv: float
+
+
+# ------------------------------------------------------------------------------
+# Log parsing
+# ------------------------------------------------------------------------------
+
+def _parse(line, number):
+    fields = line.split()
+    if fields[0] != "point" or len(fields) != 7:
+        raise TuningError(f"line {number}: garbled point line: {line.strip()}")
+    try:
+        band = int(fields[1])
+        values = [float(field) for field in fields[2:]]
+    except ValueError:
+        raise TuningError(f"line {number}: garbled point line: {line.strip()}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise TuningError(f"line {number}: value that is not finite: {line.strip()}")
+    if band not in BANDS:
+        raise TuningError(f"line {number}: band {band} outside 0 to 7")
+
+    nearest = min(VCTRL, key=lambda level: abs(level - values[0]))
+    if abs(nearest - values[0]) > 1e-3:
+        raise TuningError(f"line {number}: vctrl {values[0]} is not a tuning point")
+    return Point(band, nearest, *values[1:])
+
+
+def read_points(text):
+    """The 40 tuning points of a bench log, sorted by band and vctrl.
+
+    Every line that starts with 'point' must parse, and each of the 8 bands
+    by 5 vctrl values must appear exactly once.
+    """
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.lstrip().startswith("point"):
+            continue
+        point = _parse(line, number)
+        key = (point.band, point.vctrl)
+        if key in found:
+            raise TuningError(f"line {number}: band {key[0]} vctrl {key[1]} given twice")
+        found[key] = point
+
+    missing = [(band, level) for band in BANDS for level in VCTRL if (band, level) not in found]
+    if missing:
+        listed = ", ".join(f"band {band} vctrl {level}" for band, level in missing[:5])
+        raise TuningError(f"{len(missing)} tuning points missing ({listed})")
+    return [found[(band, level)] for band in BANDS for level in VCTRL]
+
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+def _kvco(points):
+    """Largest |df/dVctrl| over the segments of one band that hold the channel."""
+    slopes = []
+    for first, second in zip(points[:-1], points[1:]):
+        low, high = sorted((first.freq_mhz, second.freq_mhz))
+        if low <= CHANNEL <= high:
+            slopes.append(abs((second.freq_mhz - first.freq_mhz) / (second.vctrl - first.vctrl)))
+    return max(slopes) if slopes else None
+
+
+def _folds(points):
+    steps = np.sign(np.diff([point.freq_mhz for point in points]))
+    steps = steps[steps != 0]
+    return int(np.count_nonzero(steps[1:] != steps[:-1]))
+
+
+def summarize(points):
+    """Coverage, worst amplitude and swing, Kvco at the channel and folds.
+
+    Raises if a varactor gate is more than 10 mV off vvar at any point,
+    because that point has not settled and its frequency means little.
+    """
+    for point in points:
+        if abs(point.gate_offset_mv) > MAX_OFFSET:
+            raise TuningError(
+                f"band {point.band} vctrl {point.vctrl}: varactor gate offset "
+                f"{point.gate_offset_mv:.1f} mV exceeds {MAX_OFFSET:.0f} mV, point not settled")
+
+    bands = {}
+    for band in BANDS:
+        members = [point for point in points if point.band == band]
+        frequencies = [point.freq_mhz for point in members]
+        margin = min(max(frequencies) - CHANNEL_HIGH, CHANNEL_LOW - min(frequencies))
+        bands[band] = (margin, members)
+
+    cover_band = max(BANDS, key=lambda band: bands[band][0])
+    folds = {band: _folds(bands[band][1]) for band in BANDS}
+    return {
+        "cover_margin_mhz": bands[cover_band][0],
+        "cover_band": cover_band,
+        "vpk_min_v": min(point.vpk_v for point in points),
+        "swing_min_mvpp": min(point.swing_mvpp for point in points),
+        "kvco_mhz_per_v": _kvco(bands[cover_band][1]),
+        "fold_count": sum(folds.values()),
+        "folds": folds,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.tuning")
+    parser.add_argument("logfile")
+    arguments = parser.parse_args(argv)
+
+    try:
+        with open(arguments.logfile) as handle:
+            summary = summarize(read_points(handle.read()))
+    except (OSError, TuningError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+
+    print(f"cover_margin_mhz = {summary['cover_margin_mhz']:.2f}")
+    print(f"cover_band = {summary['cover_band']}")
+    print(f"vpk_min_v = {summary['vpk_min_v']:.4f}")
+    print(f"swing_min_mvpp = {summary['swing_min_mvpp']:.1f}")
+    print(f"fold_count = {summary['fold_count']}")
+    for band, count in summary["folds"].items():
+        if count:
+            print(f"band {band} folds {count} times over vctrl")
+    if summary["kvco_mhz_per_v"] is None:
+        print(f"tuning: band {summary['cover_band']} does not hold {CHANNEL} MHz, "
+              "so Kvco at the channel is not measured", file=sys.stderr)
+        return 1
+    print(f"kvco_mhz_per_v = {summary['kvco_mhz_per_v']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# test_oscillation.py   osc bench figures on synthetic waveforms
+# ------------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.oscillation import amplitude, duty_error, frequency, imbalance
+from measure.waveform import WaveformError
+
+ROOT   = Path(__file__).resolve().parent.parent
+FREQ   = 2.4417e9
+STEP   = 8e-12
+END    = 700e-9
+ENABLE = 20e-9
+
+
+def sine(end=40e-9, freq=FREQ, peak=0.9, offset=0.0):
+    time = np.arange(0, end, STEP)
+    return time, offset + peak * np.sin(2 * math.pi * freq * time)
+
+
+def buffer(time, duty=0.5, swing_p=0.4, swing_n=0.4, common=1.2):
+    """Buffer outputs, each a smoothed square of the given peak-to-peak swing.
+
+    The difference is high for the fraction duty of each cycle.
+    """
+    shift = math.sin(math.pi * (0.5 - duty))
+    edge = np.tanh(8 * (np.sin(2 * math.pi * FREQ * time) - shift))
+    low, high = math.tanh(8 * (-1 - shift)), math.tanh(8 * (1 - shift))
+    unit = (edge - low) / (high - low) - 0.5
+    return common + swing_p * unit, common - swing_n * unit
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_frequency():
+    time, voltage = sine()
+    assert frequency(time, voltage) == pytest.approx(FREQ, rel=1e-5)
+    assert frequency(time, voltage, cycles=10) == pytest.approx(FREQ, rel=1e-5)
+
+
+def test_frequency_uses_the_last_cycles():
+    first, second = 2.3e9, 2.5e9
+    time = np.arange(0, 40e-9, STEP)
+    phase = 2 * math.pi * np.where(time < 20e-9, first * time,
+                                   first * 20e-9 + second * (time - 20e-9))
+    voltage = np.sin(phase)
+    assert frequency(time, voltage, cycles=20) == pytest.approx(second, rel=1e-4)
+    assert frequency(time, voltage, stop=19e-9) == pytest.approx(first, rel=1e-4)
+
+
+def test_amplitude_is_peak_not_peak_to_peak():
+    time, voltage = sine(peak=0.9, offset=0.05)
+    assert amplitude(time, voltage) == pytest.approx(0.9, rel=2e-3)
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_error_both_sides(duty):
+    time = np.arange(0, 40e-9, STEP)
+    outp, outn = buffer(time, duty=duty)
+    assert duty_error(time, outp, outn) == pytest.approx(3.0, abs=0.05)
+    assert duty_error(time, outn, outp) == pytest.approx(3.0, abs=0.05)
+
+
+def test_duty_error_of_square():
+    time = np.arange(0, 40e-9, STEP)
+    outp, outn = buffer(time, duty=0.5)
+    assert duty_error(time, outp, outn) < 0.05
+
+
+@pytest.mark.parametrize("swings", [(0.40, 0.36), (0.36, 0.40)])
+def test_imbalance_both_orders(swings):
+    time = np.arange(0, 40e-9, STEP)
+    outp, outn = buffer(time, swing_p=swings[0], swing_n=swings[1])
+    expected = 0.04 / 0.38 * 100
+    assert imbalance(time, outp, outn) == pytest.approx(expected, rel=0.01)
+
+
+def test_too_few_cycles_fail():
+    time, voltage = sine(end=1e-9)
+    with pytest.raises(WaveformError):
+        frequency(time, voltage)
+    with pytest.raises(WaveformError):
+        amplitude(time, voltage)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def write_bench(directory, start_middle=80e-9, columns=("time", "startup", "settled", "outp", "outn")):
+    time = np.arange(0, END, STEP)
+    carrier = np.sin(2 * math.pi * FREQ * time)
+    envelope = np.where(time < ENABLE, 0.0, 1.1 / (1 + np.exp(-(time - start_middle) / 8e-9)))
+    outp, outn = buffer(time, duty=0.52, swing_p=0.42, swing_n=0.40)
+    table = {"time": time, "startup": envelope * carrier, "settled": 1.1 * carrier,
+             "outp": outp, "outn": outn}
+    data = np.column_stack([table[name] for name in columns])
+    np.savetxt(directory / "osc.dat", data, fmt="%.8e", header=" ".join(columns), comments=" ")
+
+
+def run(directory, *extra):
+    return subprocess.run([sys.executable, "-m", "measure.oscillation", str(directory), *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(stdout):
+    pairs = [line.split("=") for line in stdout.splitlines() if "=" in line]
+    return {name.strip(): float(value) for name, value in pairs}
+
+
+def test_cli_prints_every_figure(tmp_path):
+    write_bench(tmp_path)
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["freq_mhz"] == pytest.approx(FREQ / 1e6, abs=0.05)
+    assert values["vpk_v"] == pytest.approx(1.1, rel=2e-3)
+    assert values["duty_error_pct"] == pytest.approx(2.0, abs=0.05)
+    assert values["imbalance_pct"] == pytest.approx(0.02 / 0.41 * 100, rel=0.01)
+    assert values["t90_ns"] == pytest.approx(80 + 8 * math.log(9) - 20, abs=0.5)
+
+
+def test_cli_reports_failed_startup(tmp_path):
+    # envelope half-way at 650 ns, still rising at the end of the run
+    write_bench(tmp_path, start_middle=650e-9)
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode == 0, result.stderr
+    assert "t90_ns" not in result.stdout
+    assert "freq_mhz" in figures(result.stdout)
+    failure = [line for line in result.stdout.splitlines() if line.startswith("startup failed:")]
+    assert len(failure) == 1 and "=" not in failure[0]
+
+
+def test_cli_missing_file_fails(tmp_path):
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+
+
+def test_cli_missing_column_fails(tmp_path):
+    write_bench(tmp_path, columns=("time", "startup", "settled", "outp"))
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "outn" in result.stderr
