@@ -40,7 +40,7 @@ let vvar = v(xvco.xdut.vvar)
 set vvar = $&vvar
 
 * buffer operating point at band 4 and 0.9 V
-let buffer_gate = v(xvco.xdut.xbuffer.gatep)
+let buffer_gate = v(xvco.xdut.xbuffer.gate_p)
 let buffer_tail_vds = v(xvco.xdut.xbuffer.tail)
 echo "buffer_gate_v = $&buffer_gate"
 echo "buffer_tail_vds_v = $&buffer_tail_vds"

@@ -2,7 +2,7 @@
 * bias.spice   bias mirror, power-down and wake pulse
 * ------------------------------------------------------------------------------
 
-.subckt bias ibias pd vbp vbn vvar wake vdd vss
+.subckt bias ibias pd vbp vboost vbn vvar wake vdd vss
 
 * ------------------------------------------------------------------------------
 * Power-down buffer
@@ -80,41 +80,20 @@ xwk_op  wake wakeb  vdd vdd sky130_fd_pr__pfet_01v8 w=8    l=0.25 nf=2  as=2.32 
 xwk_on  wake wakeb  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
 
 * ------------------------------------------------------------------------------
-* Boost pulse
-* ------------------------------------------------------------------------------
-
-* The boost ends well before wake, so the reference diode alone sets the
-* filter capacitor's last tens of millivolts while the bypass is still closed.
-
-* delay, 0.43 of the wake delay, same capacitor
-xbs_r   pdi  bs_rc vss    sky130_fd_pr__res_high_po_0p35 l=60
-xbs_c   vss  bs_rc vss vss sky130_fd_pr__nfet_01v8 w=9    l=5    nf=1  as=2.61   ad=2.61   ps=18.58  pd=18.58
-
-* sense, as for wake
-xbs_s1p bs_s1 bs_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  nf=1  as=0.1218 ad=0.1218 ps=1.42   pd=1.42
-xbs_s1n bs_s1 bs_rc vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
-xbs_s2p bs_s2 bs_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xbs_s2n bs_s2 bs_s1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
-
-* nand of running and delay, logic sizes
-xbs_ap  boostb pdb   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xbs_bp  boostb bs_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.25 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xbs_an  boostb pdb   bs_x vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xbs_bn  bs_x   bs_s2 vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-
-* output, drives the boost sink and switch
-xbs_op  boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.25 nf=2  as=2.32   ad=1.16   ps=17.16  pd=8.58
-xbs_on  boost boostb vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  as=1.16   ad=1.16   ps=8.58   pd=8.58
-
-* ------------------------------------------------------------------------------
 * Boost leg
 * ------------------------------------------------------------------------------
 
-* ten times the reference at its density
-xbl_p   bl_d vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=200  l=0.5  nf=40 as=30.45  ad=29     ps=222.18 pd=211.6
-* closes the diode, an nfet alone as vbp stays below 0.9 V
-xbl_sw  bl_d boost vbp vss sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
-* sink, about 1 mA, set for the least error over supply and corner
-xbl_k   vbp  boost vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 nf=1 as=0.7685 ad=0.7685 ps=5.88   pd=5.88
+* While wake is high, a diode ten times the reference carries ten times its
+* current and drives the tail's filter node through the bypass switch, so the
+* 13 pF settles in a few ns to the voltage that the reference diode gives.
+
+* diode, ten times the reference at its density
+xbl_p   vboost vboost vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 as=30.45 ad=29     ps=222.18 pd=211.6
+* sink, ten times the vbn diode, 1 mA
+xbl_k   bl_s   vbn   vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5  nf=40 as=30.45  ad=29     ps=222.18 pd=211.6
+* switch, wide so the sink drain sits near the vbn diode
+xbl_sw  vboost wake  bl_s vss sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8  as=7.25   ad=5.8    ps=52.9   pd=42.32
+* pull-up, holds the diode off while wake is low
+xbl_pu  vboost wake  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.25 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
 
 .ends bias

@@ -2,10 +2,10 @@
 * core.spice   pair, tail and tank with estimated wires
 * ------------------------------------------------------------------------------
 
-.subckt core tankp tankn tap vbp wake vctrl vvar b0 b1 b2 vdd vss
+.subckt core tankp tankn tap vbp vboost wake vctrl vvar b0 b1 b2 vdd vss
 
 xpair tankp tankn vss pair
-xtail vdd vss vbp wake tap tail
+xtail vdd vss vbp vboost wake tap tail
 xtank tankp tankn vctrl vvar b0 b1 b2 vdd vss tank
 
 * ------------------------------------------------------------------------------

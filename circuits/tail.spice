@@ -2,7 +2,7 @@
 * tail.spice   PMOS tail mirror with gate noise filter
 * ------------------------------------------------------------------------------
 
-.subckt tail vdd vss vbp wake tap
+.subckt tail vdd vss vbp vboost wake tap
 
 * mirror output
 * 180 fingers of the bias diode's 5 um unit give 45 times 100 uA
@@ -19,8 +19,8 @@ xhold3  gate vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xhold4  gate vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * wake bypass
-* w 4 passes the boost charge into 13 pF in a few ns
-xbypass vbp wake gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+       ad=1.16 as=1.16 pd=4.58 ps=4.58
+* w 20, about 250 Ohm, so the 13 pF follows the boost diode in a few ns
+xbypass vboost wake gate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 .ends tail
