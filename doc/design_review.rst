@@ -18,9 +18,10 @@ The table below lists the findings on limits and mode changes.
 ===  ===============================================  ========  ==============================================  ==============================================
 Id   Failing case                                     Severity  Fix                                             Covered by
 ===  ===============================================  ========  ==============================================  ==============================================
-L1   Tail gate filter too slow for the 200 ns         high      Wake pulse from an RC delay and CMOS gates       osc bench t90 at every corner (row startup);
-     start-up (about 49 ns at ss_cold, and 0.9 V of             bypasses the filter resistor, and a boost leg    the fault tail_filter_units
-     slew from a 100 uA reference)                              charges the filter capacitor
+L1   Tail gate filter too slow for the 200 ns         high      A 60 ns wake pulse from an RC delay and CMOS     osc bench t90 at every corner (row startup);
+     start-up (about 49 ns at ss_cold, and 0.9 V of             gates joins the filter capacitor through a       the fault tail_filter_units
+     slew from a 100 uA reference)                              bypass to a boost diode ten times the
+                                                                reference, which charges it at 1 mA
 L2   Power-down with the reference sink on leaves     high      ibias is disconnected from the diode and         pdown bench at every corner, printing idd_ua
      ibias floating towards the substrate junction              clamped to vss, vbp pulled to vdd, vbn and       and vibias_v
                                                                 vvar to vss
@@ -75,8 +76,10 @@ O5   Coil loss left out of the estimate               low       Coil counted as 
 5 Second review
 ---------------
 
-A second reading of the plan found the cases below. Each was checked against
-the design as it now stands.
+A second reading of the plan found the cases below. R3 and R4 were run on
+the schematic at the typical corner and fixed in the benches and in the wake
+path (section 2 of the design failures). R1 and R2 concern the drawn core,
+which is not built yet; they stand in ``signoff/pending``.
 
 ===  ===============================================  ========  ==============================================  ==============================================
 Id   Failing case                                     Severity  Fix                                             Covered by

@@ -19,6 +19,7 @@ from measure import oscillation
 from measure.waveform import read_wrdata
 
 REFERENCES_UA = [50, 60, 70, 80, 90, 100, 110, 120, 140]
+POWER_LIMIT_MW = 14
 TAIL_DEVICE = "@m.xvco.xdut.xcore.xtail.xsource.msky130_fd_pr__pfet_01v8[id]"
 
 DECK = """tail sweep: amplitude against tail current
@@ -40,7 +41,7 @@ set wr_vecnames
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn) i(vsupply) {tail}
 tran 2p 150n
 let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
-let tail = -{tail}
+let tail = abs({tail})
 let supply = -i(vsupply)
 wrdata sweep.dat tank tail supply
 .endc
@@ -122,7 +123,12 @@ def main(argv=None):
     else:
         lines.append(f"The amplitude gain per mA falls below a quarter of its first value at {knee:.2f} mA "
                      "of tail current, which is taken as the knee.")
-    lines += ["", ".. image:: tail_sweep.png", ""]
+    design = next(row for row in rows if row[0] == 100)
+    within = [row for row in rows if row[3] <= POWER_LIMIT_MW]
+    lines += ["", f"The design runs at the 100 uA reference, a tail of {design[1]:.2f} mA, where this run "
+              f"gives {design[2]:.3f} V and {design[3]:.2f} mW. The highest step under the "
+              f"specification's {POWER_LIMIT_MW:.0f} mW at typical is {within[-1][0]} uA "
+              f"({within[-1][3]:.2f} mW).", "", ".. image:: tail_sweep.png", ""]
     Path(arguments.out).write_text("\n".join(lines))
     return 0
 

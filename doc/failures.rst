@@ -1,0 +1,67 @@
+NatTankVCO design failures
+==========================
+
+1 Scope
+-------
+
+Each design failure met while the schematic was built stands below with its
+cause, the attempts made and the fix. Figures come from the schematic at the
+typical corner (tt, 1.8 V, 27 C) unless a corner is named, and each names the
+run that made it.
+
+2 Start-up through the tail filter
+----------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml osc --corner tt``, once the osc
+bench measured t90 against a second, settled copy (second review, case R3).
+
+Cause: the wake pulse ended while the tail gate was still some tens of
+millivolts away from its settled voltage. The running filter (150 kOhm and
+13 pF, about 2 us) then carried the rest, so the start-up copy's amplitude
+crept from 0.92 V to 1.01 V between 100 ns and 600 ns while the settled copy
+ran at 1.23 V. Against the settled copy, t90 was not reached in the run.
+
+The attempts were these:
+
+1. A wake bypass of width 4 from vbp around the filter resistor. At about
+   1.4 kOhm it could not charge the 13 pF within the wake pulse.
+2. A boost pulse that sank extra current from vbp during the first part of
+   wake. It pulled vbp itself away from the mirror's voltage, so the gate was
+   left off by the boost's own error when the bypass opened.
+3. The fix: a separate boost diode, ten times the bias diode's width and fed
+   ten times its current during wake, drives a node vboost that sits at the
+   mirror's gate voltage and charges the 13 pF through a bypass of width 20
+   (about 250 Ohm). When wake ends the boost leg is cut and vboost is pulled
+   to vdd, so it draws no current in operation or power-down.
+
+Result after the fix (scratch transient, tt, power-down released at 20 ns):
+the tail gate is within 5 mV of vbp at 80 ns and the amplitude is 1.17 V at
+70 ns against 1.23 V settled. The row's figure is in the README's results.
+
+3 Buffer output amplitude imbalance
+-----------------------------------
+
+Seen in: an earlier run of the osc bench's mismatch samples (row
+symmetry_amplitude), before the wake path of section 2 was changed.
+
+That run printed an imbalance of up to 7.98 % across the ten samples, against
+the limit of 5 %. The run after the change, ``signoff sim
+signoff/nattankvco.toml osc --corner tt``, printed 0.80 % to 2.28 % on the same
+seeds. The buffer was not changed between the two runs, and the cause of the
+earlier figure was not isolated; the row is now met at typical and is judged
+at every run.
+
+4 Varactor curve fold at low control voltage
+--------------------------------------------
+
+Seen in: the tuning bench, ``signoff sim signoff/nattankvco.toml tuning
+--corner tt``, between Vctrl 0.3 V and 0.6 V.
+
+Cause: with the gates AC-coupled and biased from vvar (review finding O1) the
+varactors no longer reach accumulation at 0.3 V, but the frequency still rises
+by 2 to 4 MHz from 0.3 V to 0.6 V before it falls, in every band. The band
+coverage is not hurt, since every frequency between a band's lowest and
+highest points is reached at some Vctrl, but the sign of Kvco turns over at
+the bottom of the range, where a loop would lock the wrong way. The fix, a
+gate bias that keeps the varactors in depletion down to 0.3 V, is not yet
+made; the fold stands in ``signoff/pending``.
