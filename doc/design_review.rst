@@ -15,63 +15,66 @@ specification was eased by any fix.
 
 The table below lists the findings on limits and mode changes.
 
-===  ===============================================  ========  ==============================================  ==============================================
-Id   Failing case                                     Severity  Fix                                             Covered by
-===  ===============================================  ========  ==============================================  ==============================================
-L1   Tail gate filter too slow for the 200 ns         high      A 60 ns wake pulse from an RC delay and CMOS     osc bench t90 at every corner (row startup);
-     start-up (about 49 ns at ss_cold, and 0.9 V of             gates joins the filter capacitor through a       the fault tail_filter_units
-     slew from a 100 uA reference)                              bypass to a boost diode ten times the
-                                                                reference, which charges it at 1 mA
-L2   Power-down with the reference sink on leaves     high      ibias is disconnected from the diode and         pdown bench at every corner, printing idd_ua
-     ibias floating towards the substrate junction              clamped to vss, vbp pulled to vdd, vbn and       and vibias_v
-                                                                vvar to vss
-L3   Start-up measured against the run's own end      medium    Final amplitude from a settled run, checked      tests/test_startup.py (dead, rising, settled
-     passes a dead or still-rising oscillator                   for 0.7 V and 2 % over the last two 100 ns       and 30 % low cases); osc bench with two copies
-                                                                windows
-L4   Tail filter corner near 4 MHz leaves reference   medium    Running filter of 150 kOhm and 13 pF (about      pnoise bench prints the tail chain's share
-     and mirror noise at 1 MHz unfiltered                       2 us, 80 kHz corner), bypassed only during the
-                                                                wake pulse
-L5   Swapped b1 and b2 escape a model fitted on       medium    Bank step fitted from b0 alone, bands 2 and 4    pending: the model and the fault bank_bit_order
-     codes 0, 1, 6 and 7                                        held out                                         are not built yet
-===  ===============================================  ========  ==============================================  ==============================================
+==  ==============================================  ========  ==============================================  ===============================================
+Id  Failing case                                    Severity  Fix                                             Covered by
+==  ==============================================  ========  ==============================================  ===============================================
+L1  Tail gate filter too slow for the 200 ns        high      A 60 ns wake pulse from an RC delay and CMOS    osc bench t90 at every corner (row startup);
+    start-up (about 49 ns at ss_cold, and 0.9 V of            gates joins the filter capacitor through a      the fault tail_filter_units
+    slew from a 100 uA reference)                             bypass to a boost diode ten times the
+                                                              reference, which charges it at 1 mA
+L2  Power-down with the reference sink on leaves    high      ibias is disconnected from the diode and        pdown bench at every corner, printing idd_ua
+    ibias floating towards the substrate junction             clamped to vss, vbp pulled to vdd, vbn and      and vibias_v
+                                                              vvar to vss
+L3  Start-up measured against the run's own end     medium    Final amplitude from a settled run, checked     tests/test_startup.py (dead, rising, settled
+    passes a dead or still-rising oscillator                  for 0.7 V and 2 % over the last two 100 ns      and 30 % low cases); osc bench with two copies
+                                                              windows
+L4  Tail filter corner near 4 MHz leaves reference  medium    Running filter of 150 kOhm and 13 pF (about     pnoise bench prints the tail chain's share
+    and mirror noise at 1 MHz unfiltered                      2 us, 80 kHz corner), bypassed only during the
+                                                              wake pulse
+L5  Swapped b1 and b2 escape a model fitted on      medium    Bank step fitted from b0 alone, bands 2 and 4   pending: the model and the fault bank_bit_order
+    codes 0, 1, 6 and 7                                       held out                                        are not built yet
+==  ==============================================  ========  ==============================================  ===============================================
 
 3 Budgets
 ---------
 
 The table below lists the budget findings.
 
-===  ===============================================  ========  ==============================================  ==============================================
-Id   Failing case                                     Severity  Fix                                             Covered by
-===  ===============================================  ========  ==============================================  ==============================================
-B1   One noise-started transient per point and per    high      One start-up transient per corner, one steady    CI wall time and each bench's CPU time, given
-     injection needs about 376 CPU minutes                      run per tuning point, 32 injections in one run   in section 6 of the README
-B2   Band span shrinks at ss_cold, leaving a hole     high      Band step cut near 1.5 %, varactor gates         tuning bench, five vctrl points in every band
-     between bands                                              AC-coupled and biased from vvar                  at every corner; cross-corner runs pending
-B3   Kvco through the 10 kOhm loop-filter             medium    Smaller band step lowers Kvco, and the loop-     pnoise bench prints pn_loop_filter_dbc and
-     resistance eats the phase-noise margin                     filter share is printed apart from the row       pn_with_loop_filter_dbc
-B4   Start-up margin set at the easiest corner        medium    gm Rp / 2 of at least 2 at every corner and      osc bench t90 and amplitude at ff_hot;
-                                                                band                                             tuning bench amplitude in band 0 at ff_hot
-===  ===============================================  ========  ==============================================  ==============================================
+==  =============================================  ========  ==============================================  =============================================
+Id  Failing case                                   Severity  Fix                                             Covered by
+==  =============================================  ========  ==============================================  =============================================
+B1  One noise-started transient per point and per  high      One start-up transient per corner, one steady   CI wall time and each bench's CPU time, given
+    injection needs about 376 CPU minutes                    run per tuning point, 32 injections in one run  in section 6 of the README
+B2  Band span shrinks at ss_cold, leaving a hole   high      Band step cut near 1.5 %, varactor gates        tuning bench, five vctrl points in every band
+    between bands                                            AC-coupled and biased from vvar                 at every corner; cross-corner runs pending
+B3  Kvco through the 10 kOhm loop-filter           medium    Smaller band step lowers Kvco, and the loop-    pnoise bench prints pn_loop_filter_dbc and
+    resistance eats the phase-noise margin                   filter share is printed apart from the row      pn_with_loop_filter_dbc
+B4  Start-up margin set at the easiest corner      medium    gm Rp / 2 of at least 2 at every corner and     osc bench t90 and amplitude at ff_hot;
+                                                             band                                            tuning bench amplitude in band 0 at ff_hot
+==  =============================================  ========  ==============================================  =============================================
 
 4 Ordinary operation
 --------------------
 
 The table below lists the findings on ordinary operation.
 
-===  ===============================================  ========  ==============================================  ==============================================
-Id   Failing case                                     Severity  Fix                                             Covered by
-===  ===============================================  ========  ==============================================  ==============================================
-O1   DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   tuning bench fold_count; still open, a small
-     low vctrl, so the C-V curve folds                          from vvar through 2 MOhm                         fold remains between 0.3 and 0.6 V (listed)
-O2   Reference and mirror noise reach the tap         medium    Filter of L4, and the whole tail chain counted   pnoise bench, tail_chain share at the tap
-     unfiltered                                                 as one noise current into the tap
-O3   DC-coupled buffer tail has no headroom           medium    MIM input coupling with a replica gate bias      tuning bench prints the buffer's gate bias and
-                                                                                                                 tail Vds at each corner
-O4   Swing is voltage-limited above about 4.5 mA      low       Tail current set at the knee of amplitude        make tail-sweep, recorded in tail_sweep.rst
-                                                                against current
-O5   Coil loss left out of the estimate               low       Coil counted as 4kT/Rp at the tank, Rp from an   pnoise bench prints coil_rp_ohm and the coil's
-                                                                AC run of the coil in the same bench             share
-===  ===============================================  ========  ==============================================  ==============================================
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   tuning bench fold_count at every corner; the
+    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar, set to 0.05 V since    fold seen with vvar at 0.2 V is in section 4 of
+                                                               the gates swing about 0.55 V                     the design failures
+O2  Reference and mirror noise reach the tap         medium    Filter of L4, and the whole tail chain counted   pnoise bench, tail_chain share at the tap
+    unfiltered                                                 as one noise current into the tap
+O3  DC-coupled buffer tail has no headroom           medium    MIM input coupling with a replica gate bias      tuning bench prints the buffer's gate bias and
+                                                                                                                tail Vds at each corner
+O4  Swing is voltage-limited above about 4.5 mA      low       Tail current set at the knee of amplitude        make tail-sweep (Tail current sweep, section
+                                                               against current; the sweep found no knee up to   1): 1.276 V and 10.60 mW at 4.43 mA
+                                                               6.1 mA, so the tail sits at 4.43 mA, inside the
+                                                               14 mW limit
+O5  Coil loss left out of the estimate               low       Coil counted as 4kT/Rp at the tank, Rp from an   pnoise bench prints coil_rp_ohm and the coil's
+                                                               AC run of the coil in the same bench             share
+==  ===============================================  ========  ===============================================  ===============================================
 
 5 Second review
 ---------------
@@ -81,20 +84,20 @@ the schematic at the typical corner and fixed in the benches and in the wake
 path (section 2 of the design failures). R1 and R2 concern the drawn core,
 which is not built yet; they stand in ``signoff/pending``.
 
-===  ===============================================  ========  ==============================================  ==============================================
-Id   Failing case                                     Severity  Fix                                             Covered by
-===  ===============================================  ========  ==============================================  ==============================================
-R1   Only the leaf cells are drawn, so a missing or   high      The assembled core (pair, tail, tank and every   pending: the core's layout is not built yet
-     shorted strap between them passes DRC and LVS              strap between them) is the drawn cell for DRC,
-     and is never extracted                                     LVS and extraction; only the coil and its
-                                                                lead-ins stay a model
-R2   Only amplitude is judged on the extracted core,  high      tuning, osc and pnoise also run on the           pending: needs the extracted core
-     so a 60 fF wiring error can open a hole in the             extracted core with coil, buffer and bias, held
-     band coverage unseen                                       to the same limits in added rows
-R3   Start-up t90 measured against an amplitude       medium    The osc bench runs a second copy from its own    osc bench and tests/test_startup.py (a start-up
-     still settling through the tail filter                     operating point (tail gate settled, wake low),   ending 30 % low against the settled copy)
-                                                                and t90 is measured against its amplitude
-R4   Varactor gates behind megohms settle in          medium    Each tuning point is its own transient, with     tuning bench prints each point's gate offset,
-     microseconds, not in the 30 ns of a stepped                the gates started where their cycle mean         and measure/tuning.py rejects a point over
-     tuning run                                                 equals vvar                                      10 mV (tests/test_tuning.py)
-===  ===============================================  ========  ==============================================  ==============================================
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+R1  Only the leaf cells are drawn, so a missing or   high      The assembled core (pair, tail, tank and every   pending: the core's layout is not built yet
+    shorted strap between them passes DRC and LVS              strap between them) is the drawn cell for DRC,
+    and is never extracted                                     LVS and extraction; only the coil and its
+                                                               lead-ins stay a model
+R2  Only amplitude is judged on the extracted core,  high      tuning, osc and pnoise also run on the           pending: needs the extracted core
+    so a 60 fF wiring error can open a hole in the             extracted core with coil, buffer and bias, held
+    band coverage unseen                                       to the same limits in added rows
+R3  Start-up t90 measured against an amplitude       medium    The osc bench runs a second copy from its own    osc bench and tests/test_startup.py (a start-up
+    still settling through the tail filter                     operating point (tail gate settled, wake low),   ending 30 % low against the settled copy)
+                                                               and t90 is measured against its amplitude
+R4  Varactor gates behind megohms settle in          medium    Each tuning point is its own transient, with     tuning bench prints each point's gate offset,
+    microseconds, not in the 30 ns of a stepped                the gates started where their cycle mean         and measure/tuning.py rejects a point over
+    tuning run                                                 equals vvar                                      10 mV (tests/test_tuning.py)
+==  ===============================================  ========  ===============================================  ===============================================

@@ -55,13 +55,32 @@ at every run.
 --------------------------------------------
 
 Seen in: the tuning bench, ``signoff sim signoff/nattankvco.toml tuning
---corner tt``, between Vctrl 0.3 V and 0.6 V.
+--corner tt``, between Vctrl 0.3 V and 0.6 V, with vvar at 0.2 V.
 
-Cause: with the gates AC-coupled and biased from vvar (review finding O1) the
-varactors no longer reach accumulation at 0.3 V, but the frequency still rises
-by 2 to 4 MHz from 0.3 V to 0.6 V before it falls, in every band. The band
-coverage is not hurt, since every frequency between a band's lowest and
-highest points is reached at some Vctrl, but the sign of Kvco turns over at
-the bottom of the range, where a loop would lock the wrong way. The fix, a
-gate bias that keeps the varactors in depletion down to 0.3 V, is not yet
-made; the fold stands in ``signoff/pending``.
+Cause: the gates are AC-coupled and biased from vvar (review finding O1), but
+each gate swings about 0.55 V around vvar. At Vctrl 0.3 V the gate's peak in
+band 3 reached 0.73 V, 0.43 V above the n-well, which is in accumulation. The
+frequency then rose by 2 to 4 MHz from 0.3 V to 0.6 V before it fell, in every
+band, so the sign of Kvco turned over at the bottom of the range. Band
+coverage was not hurt, but a loop would lock the wrong way there.
+
+The attempts were these scratch copies of the bench at tt, band 3, each
+changing only the vvar resistor in the bias block (frequency at Vctrl 0.3,
+0.6 and 1.5 V; gate peak at 0.3 V; most negative gate at 1.5 V):
+
+========  ========================  ====================  ===================
+vvar V    Frequency MHz             Gate peak at 0.3 V    Gate low at 1.5 V
+========  ========================  ====================  ===================
+0.2       2504.2, 2507.7, 2391.0    0.733                 -0.309
+0.1       2508.6, 2502.3, 2382.6    0.649                 -0.394
+0.0       2510.0, 2494.6, 2377.8    0.566                 -0.475
+========  ========================  ====================  ===================
+
+At 0.1 V and below the curve is monotonic. The lower vvar also widens the
+band's span, but raises the peak Vgs at 1.5 V (1.5 V less the gate's low),
+which the plan holds at 1.98 V or less: 1.89 V at 0.1 V and 1.98 V at 0.0 V.
+
+Fix: vvar is set to 0.05 V (12 uA into 4.2 kOhm), between the two, so the
+gate's peak stays about 0.35 V above the n-well at Vctrl 0.3 V and its peak
+Vgs about 1.93 V at 1.5 V at tt. The result of the whole tuning bench with the
+fix is in the README's results.

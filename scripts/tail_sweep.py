@@ -112,11 +112,11 @@ def main(argv=None):
         "50 ns. The reference current is stepped, and the tail follows it through the mirror.",
         "",
         "=============  ============  ====================  ============",
-        "Reference uA  Tail mA       Amplitude V (peak)    Supply mW",
+        "Reference uA   Tail mA       Amplitude V (peak)    Supply mW",
         "=============  ============  ====================  ============",
     ]
     for reference, tail, amplitude, power in rows:
-        lines.append(f"{reference:<13d}  {tail:<12.2f}  {amplitude:<20.3f}  {power:<12.2f}")
+        lines.append(f"{reference:<13d}  {tail:<12.2f}  {amplitude:<20.3f}  {power:.2f}")
     lines += ["=============  ============  ====================  ============", ""]
     if knee is None:
         lines.append("No knee was found inside the sweep: the amplitude still rises at the top step.")
