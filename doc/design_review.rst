@@ -61,9 +61,10 @@ The table below lists the findings on ordinary operation.
 ==  ===============================================  ========  ===============================================  ===============================================
 Id  Failing case                                     Severity  Fix                                              Covered by
 ==  ===============================================  ========  ===============================================  ===============================================
-O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   tuning bench fold_count at every corner; the
-    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar, set to 0.05 V since    fold seen with vvar at 0.2 V is in section 4 of
-                                                               the gates swing about 0.55 V                     the design failures
+O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   project row tuning_monotonic (tuning bench
+    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar, set to 0.05 V since    fold_count at most 0) at every corner; the fold
+                                                               the gates swing about 0.55 V                     seen with vvar at 0.2 V is in section 4 of the
+                                                                                                                design failures
 O2  Reference and mirror noise reach the tap         medium    Filter of L4, and the whole tail chain counted   pnoise bench, tail_chain share at the tap
     unfiltered                                                 as one noise current into the tap
 O3  DC-coupled buffer tail has no headroom           medium    MIM input coupling with a replica gate bias      tuning bench prints the buffer's gate bias and
