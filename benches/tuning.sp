@@ -1,6 +1,6 @@
 tuning bench: every band at vctrl 0.3 to 1.5 V
 * ------------------------------------------------------------------------------
-* tuning.sp   frequency, amplitude and swing over bands and vctrl
+* tuning.sp   frequency, amplitude, swing and varactor stress over bands
 * ------------------------------------------------------------------------------
 
 .include circuits/core.spice
@@ -106,7 +106,16 @@ foreach band 0 1 2 3 4 5 6 7
     meas tran outlow min out from=30n to=50n
     let frequency = 40 / (last - first) / 1e6
     let swing = 1000 * (outhigh - outlow)
-    echo "point $band $tune $&frequency $&peak $&swing $&offset"
+
+    * varactor peak Vgs, from vctrl down to the lower gate's low
+    meas tran lowleft min v(xvco.xdut.xcore.xtank.gatep) from=30n to=50n
+    meas tran lowright min v(xvco.xdut.xcore.xtank.gaten) from=30n to=50n
+    let gatelow = lowleft
+    if lowright < lowleft
+      let gatelow = lowright
+    end
+    let vgspeak = $tune - gatelow
+    echo "point $band $tune $&frequency $&peak $&swing $&offset $&vgspeak"
     destroy all
   end
 end

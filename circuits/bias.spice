@@ -45,11 +45,11 @@ xvbn_pd vbn  pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   
 * Varactor gate bias (vvar)
 * ------------------------------------------------------------------------------
 
-* about 12 uA into 4.2 kOhm gives 0.05 V at tt: the gate swings about
-* 0.55 V, so at vctrl 0.3 its peak stays out of accumulation (0.2 V folded
-* the curve), and at vctrl 1.5 its peak Vgs stays under 1.98 V at tt
+* about 12 uA into 12.4 kOhm gives 0.15 V at tt: the gate swings up to
+* 0.62 V at ss_cold, so at vctrl 1.5 its peak Vgs stays under 1.98 V; with the
+* varactor well on vdd the gate cannot accumulate, so vvar has no lower bound
 xvar_p  vvar vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=4.1
+xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=13.1
 * pull-down, no load current
 xvar_pd vvar pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
 

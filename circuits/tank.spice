@@ -8,13 +8,16 @@
 * Varactors
 * ------------------------------------------------------------------------------
 
-* Source, drain and n-well sit on vctrl, and the gate is AC-coupled to the tank
-* and held at vvar, so the C-V transition falls inside the 0.3 to 1.5 V window.
-* 60 fingers of 5 x 0.35 um give 0.33 to 0.82 pF, about 140 MHz of span
-xvarp   vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60
-+       ad=43.5 as=44.95 pd=17.4 ps=27.98
-xvarn   vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60
-+       ad=43.5 as=44.95 pd=17.4 ps=27.98
+* Source and drain sit on vctrl and the n-well on vdd, so the device never
+* accumulates and its C-V curve rises with vctrl at every corner (with the well
+* on vctrl, the cold tank's 0.8 V swing folded it). The gate is AC-coupled to
+* the tank and held at vvar.
+* 44 fingers of 5 x 0.35 um give about 140 to 460 fF in series with the
+* coupling, about 140 MHz of span with Kvco under 200 MHz/V
+xvarp   vctrl gatep vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
++       ad=31.9 as=33.35 pd=12.76 ps=23.34
+xvarn   vctrl gaten vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
++       ad=31.9 as=33.35 pd=12.76 ps=23.34
 
 * coupling, 2.5 pF so the varactor keeps most of its range
 xcoupp  tankp gatep sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -72,6 +75,6 @@ xupmsbn msbn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 * ------------------------------------------------------------------------------
 
 * differential MIM that sets band 4 at 0.9 V into the channel
-xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=24
+xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=26
 
 .ends tank

@@ -29,6 +29,7 @@ class Point:
     vpk_v: float
     swing_mvpp: float
     gate_offset_mv: float
+    vgs_peak_v: float
 
 
 # ------------------------------------------------------------------------------
@@ -37,7 +38,7 @@ class Point:
 
 def _parse(line, number):
     fields = line.split()
-    if fields[0] != "point" or len(fields) != 7:
+    if fields[0] != "point" or len(fields) != 8:
         raise TuningError(f"line {number}: garbled point line: {line.strip()}")
     try:
         band = int(fields[1])
@@ -99,7 +100,7 @@ def _folds(points):
 
 
 def summarize(points):
-    """Coverage, worst amplitude and swing, Kvco at the channel and folds.
+    """Coverage, worst amplitude and swing, varactor stress, Kvco and folds.
 
     Raises if a varactor gate is more than 10 mV off vvar at any point,
     because that point has not settled and its frequency means little.
@@ -125,6 +126,7 @@ def summarize(points):
         "vpk_min_v": min(point.vpk_v for point in points),
         "swing_min_mvpp": min(point.swing_mvpp for point in points),
         "kvco_mhz_per_v": _kvco(bands[cover_band][1]),
+        "vgs_peak_max_v": max(point.vgs_peak_v for point in points),
         "fold_count": sum(folds.values()),
         "folds": folds,
     }
@@ -150,6 +152,7 @@ def main(argv=None):
     print(f"cover_band = {summary['cover_band']}")
     print(f"vpk_min_v = {summary['vpk_min_v']:.4f}")
     print(f"swing_min_mvpp = {summary['swing_min_mvpp']:.1f}")
+    print(f"vgs_peak_max_v = {summary['vgs_peak_max_v']:.4f}")
     print(f"fold_count = {summary['fold_count']}")
     for band, count in summary["folds"].items():
         if count:

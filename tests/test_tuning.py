@@ -38,6 +38,7 @@ def test_typical_summary():
     assert summary["vpk_min_v"] == pytest.approx(0.812)
     assert summary["swing_min_mvpp"] == pytest.approx(402.5)
     assert summary["kvco_mhz_per_v"] == pytest.approx(125.0)
+    assert summary["vgs_peak_max_v"] == pytest.approx(1.93)
     assert summary["fold_count"] == 0
 
 
@@ -50,7 +51,7 @@ def test_best_band_either_way():
     # band 4 moved down by 60 MHz spans 2360 to 2510 and now beats band 5
     text = typical()
     for vctrl, freq in zip(("0.3", "0.6", "0.9", "1.2", "1.5"), (2360, 2397.5, 2435, 2472.5, 2510)):
-        text = replace(text, f"point 4 {vctrl}", f"point 4 {vctrl} {freq:.2f} 0.99 440.0 0.0")
+        text = replace(text, f"point 4 {vctrl}", f"point 4 {vctrl} {freq:.2f} 0.99 440.0 0.0 1.50")
     summary = summarize(read_points(text))
     assert summary["cover_band"] == 4
     assert summary["cover_margin_mhz"] == pytest.approx(26.5)
@@ -61,25 +62,35 @@ def test_uncovered_channel_gives_negative_margin():
     text = typical()
     for band in (4, 5, 6):
         for vctrl, freq in zip(("0.3", "0.6", "0.9", "1.2", "1.5"), (2430, 2440, 2450, 2460, 2470)):
-            text = replace(text, f"point {band} {vctrl}", f"point {band} {vctrl} {freq} 0.99 440.0 0.0")
+            text = replace(text, f"point {band} {vctrl}", f"point {band} {vctrl} {freq} 0.99 440.0 0.0 1.50")
     summary = summarize(read_points(text))
     assert summary["cover_margin_mhz"] < 0
 
 
 @pytest.mark.parametrize("where", ["point 0 0.3", "point 7 1.5"])
 def test_worst_amplitude_and_swing_at_either_end(where):
-    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10")
-    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10")
+    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.50")
+    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.50")
     band, vctrl = where.split()[1:]
     freq = "2600.00" if band == "0" else "2450.00"
-    text = replace(text, where, f"{where} {freq} 0.7510 301.0 0.10")
+    text = replace(text, where, f"{where} {freq} 0.7510 301.0 0.10 1.50")
     summary = summarize(read_points(text))
     assert summary["vpk_min_v"] == pytest.approx(0.751)
     assert summary["swing_min_mvpp"] == pytest.approx(301.0)
 
 
+@pytest.mark.parametrize("where", ["point 0 0.3", "point 7 1.5"])
+def test_worst_varactor_stress_at_either_end(where):
+    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.9700")
+    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.9700")
+    band = where.split()[1]
+    freq = "2600.00" if band == "0" else "2450.00"
+    text = replace(text, where, f"{where} {freq} 0.9000 440.0 0.10 2.0400")
+    assert summarize(read_points(text))["vgs_peak_max_v"] == pytest.approx(2.04)
+
+
 def test_fold_is_counted():
-    text = replace(typical(), "point 2 1.5", "point 2 1.5 2600.00 0.90 440.0 0.0")
+    text = replace(typical(), "point 2 1.5", "point 2 1.5 2600.00 0.90 440.0 0.0 1.50")
     summary = summarize(read_points(text))
     assert summary["fold_count"] == 1
     assert summary["folds"][2] == 1
@@ -87,15 +98,15 @@ def test_fold_is_counted():
 
 def test_kvco_takes_the_steeper_side_of_a_fold():
     # band 5 rises past the channel and falls back through it
-    text = replace(typical(), "point 5 1.2", "point 5 1.2 2500.00 0.94 451.0 0.0")
-    text = replace(text, "point 5 1.5", "point 5 1.5 2430.00 0.92 453.0 0.0")
+    text = replace(typical(), "point 5 1.2", "point 5 1.2 2500.00 0.94 451.0 0.0 1.50")
+    text = replace(text, "point 5 1.5", "point 5 1.5 2430.00 0.92 453.0 0.0 1.50")
     summary = summarize(read_points(text))
     assert summary["kvco_mhz_per_v"] == pytest.approx(70 / 0.3)
 
 
 @pytest.mark.parametrize("offset", ["12.5", "-10.5"])
 def test_unsettled_point_fails(offset):
-    text = replace(typical(), "point 3 0.9", f"point 3 0.9 2540.00 0.95 440.0 {offset}")
+    text = replace(typical(), "point 3 0.9", f"point 3 0.9 2540.00 0.95 440.0 {offset} 1.50")
     with pytest.raises(TuningError, match="band 3 vctrl 0.9"):
         summarize(read_points(text))
 
@@ -105,13 +116,14 @@ def test_unsettled_point_fails(offset):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("line", [
-    "point 3 0.9 2540.00 0.95 440.0",
-    "point 3 0.9 2540.00 0.95 440.0 1.0 7",
-    "point 3 0.9 2540.OO 0.95 440.0 1.0",
-    "point 3 0.9 nan 0.95 440.0 1.0",
-    "point 3.5 0.9 2540.00 0.95 440.0 1.0",
-    "point 3 0.95 2540.00 0.95 440.0 1.0",
-    "points 3 0.9 2540.00 0.95 440.0 1.0",
+    "point 3 0.9 2540.00 0.95 440.0 1.0",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 1.50 7",
+    "point 3 0.9 2540.OO 0.95 440.0 1.0 1.50",
+    "point 3 0.9 nan 0.95 440.0 1.0 1.50",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 inf",
+    "point 3.5 0.9 2540.00 0.95 440.0 1.0 1.50",
+    "point 3 0.95 2540.00 0.95 440.0 1.0 1.50",
+    "points 3 0.9 2540.00 0.95 440.0 1.0 1.50",
 ])
 def test_garbled_line_fails(line):
     with pytest.raises(TuningError):
@@ -120,7 +132,7 @@ def test_garbled_line_fails(line):
 
 def test_band_out_of_range_fails():
     with pytest.raises(TuningError, match="band 8"):
-        read_points(typical() + "point 8 0.9 2300.00 0.95 440.0 1.0\n")
+        read_points(typical() + "point 8 0.9 2300.00 0.95 440.0 1.0 1.50\n")
 
 
 def test_missing_point_fails():
@@ -131,7 +143,7 @@ def test_missing_point_fails():
 
 def test_duplicate_point_fails():
     with pytest.raises(TuningError, match="twice"):
-        read_points(typical() + "point 6 1.2 2442.50 0.95 440.0 1.0\n")
+        read_points(typical() + "point 6 1.2 2442.50 0.95 440.0 1.0 1.50\n")
 
 
 def test_empty_log_fails():
@@ -153,7 +165,7 @@ def test_cli_figures():
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(values) == {"cover_margin_mhz", "cover_band", "vpk_min_v", "swing_min_mvpp",
-                           "kvco_mhz_per_v", "fold_count"}
+                           "kvco_mhz_per_v", "vgs_peak_max_v", "fold_count"}
     assert float(values["cover_margin_mhz"]) == pytest.approx(25.0)
     assert values["cover_band"] == "5"
     assert float(values["kvco_mhz_per_v"]) == pytest.approx(125.0)

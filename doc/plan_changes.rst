@@ -1,0 +1,86 @@
+NatTankVCO plan changes
+=======================
+
+1 Scope
+-------
+
+The NatTankVCO plan (its sections 1 to 10) was reviewed before design work.
+This document lists each place where the built design now departs from that
+plan, with the reason and the run that showed it. Read together with the plan,
+it is the current plan. No limit of the specification is changed by any of
+these departures.
+
+2 Varactor well on vdd
+----------------------
+
+The plan's sections 2 and 3 put the varactors' source, drain and n-well on
+vctrl, with the gates AC-coupled to the tank and biased from vvar at about
+0.2 V. The design now keeps source and drain on vctrl and puts the n-well on
+vdd. Each varactor is a pfet_01v8 of 44 fingers of 5 um by 0.35 um, and vvar
+is 0.15 V.
+
+With the well on vctrl, the gate's positive peak at Vctrl 0.3 V must
+stay below flat band, and its negative peak at Vctrl 1.5 V must keep Vgs at or
+below 1.98 V. Both bound the gate's swing around vvar from opposite sides. At
+ss_cold the coil is cold and its Q is high, so the tank swings about 0.8 V a
+side and the gate about 0.62 V. No vvar then meets both bounds. The run
+``signoff run signoff/nattankvco.toml`` in CI, with vvar at 0.05 V, gave a fold
+of 0.7 MHz between Vctrl 0.3 V and 0.6 V in every band at ss_cold (row
+tuning_monotonic, 8 folds). With the well on vdd the surface cannot
+accumulate, because the well sits above every gate voltage, so the C-V curve
+rises with Vctrl at every corner and only the Vgs bound on vvar is left.
+
+The change has these consequences:
+
+- The well's reverse junction to the p+ source and drain now sits between
+  vctrl and vdd, and the well's junction to the substrate loads vdd instead of
+  vctrl.
+- In depletion the gate to well voltage reaches about 2.3 V at ff_hot, but the
+  depletion layer takes most of it; once the surface inverts, its holes come
+  from the source and drain at vctrl, so the oxide sees about the gate to
+  source voltage, which vvar holds at or below 1.98 V.
+- Supply ripple on vdd now moves the varactors' depletion capacitance, so it
+  pushes the frequency a little more than before. No row of the specification
+  holds supply pushing.
+- The depletion capacitance is lower than the old accumulation capacitance,
+  so the fixed differential MIM grows by about 80 fF to keep the bands centred.
+- vvar is 12 uA mirrored from vbp into a high-resistance poly resistor. It
+  does not track the pfet threshold, since with the well on vdd there is no
+  accumulation bound for it to follow.
+
+3 Wake path with its own boost node
+-----------------------------------
+
+The plan's section 2 gives the tail the ports vdd, vbp, wake and tap, and puts
+the boost leg on vbp during the wake pulse. The design now gives the bias
+block a separate boost diode, ten times the bias diode's width and fed ten
+times its current during wake, on a node vboost. The tail's bypass joins the
+filter capacitor to vboost during wake. The tail's ports are vdd, vss, vbp,
+vboost, wake and tap, and the core's ports gain vboost.
+
+A boost current on vbp itself pulled vbp away from the mirror's
+voltage, so the filter capacitor was left off by the boost's own error when
+the bypass opened, and the amplitude then crept through the 2 us filter.
+When wake ends the boost leg is cut and vboost is pulled to vdd, so it draws
+no current while running or in power-down.
+
+4 Benches
+---------
+
+The plan's section 7 steps band and Vctrl inside one transient per corner,
+and measures the start-up against the run's own end. The design now does
+this:
+
+- The tuning bench runs each of the 40 points (8 bands, Vctrl 0.3, 0.6, 0.9,
+  1.2 and 1.5 V) as its own transient, with the varactor gates started where
+  their cycle mean equals vvar, and rejects any point whose gate mean is more
+  than 10 mV off vvar. The gates sit behind 2 MOhm and would need
+  microseconds to settle in a stepped run.
+- The osc bench runs a second copy of the IP from its own operating point,
+  with the tail gate settled and wake low, and measures t90 against that
+  copy's amplitude. An amplitude still settling through the tail filter
+  therefore fails.
+
+The tuning bench's CPU time rises from the plan's 4 minutes to about 16
+minutes a corner. CI runs its three corners side by side, so the wall time
+stays inside 30 minutes.
