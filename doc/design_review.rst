@@ -61,16 +61,17 @@ The table below lists the findings on ordinary operation.
 ==  ===============================================  ========  ===============================================  ===============================================
 Id  Failing case                                     Severity  Fix                                              Covered by
 ==  ===============================================  ========  ===============================================  ===============================================
-O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   project row tuning_monotonic (tuning bench
-    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar, set to 0.05 V since    fold_count at most 0) at every corner; the fold
-                                                               the gates swing about 0.55 V                     seen with vvar at 0.2 V is in section 4 of the
-                                                                                                                design failures
+O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   project rows tuning_monotonic (fold_count at
+    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar at 0.15 V, and the      most 0) and varactor_gate_stress (peak Vgs at
+                                                               n-well on vdd, so the gate cannot accumulate     most 1.98 V), tuning bench at every corner;
+                                                               (plan changes, section 2)                        the folds met on the way are in sections 4
+                                                                                                                and 5 of the design failures
 O2  Reference and mirror noise reach the tap         medium    Filter of L4, and the whole tail chain counted   pnoise bench, tail_chain share at the tap
     unfiltered                                                 as one noise current into the tap
 O3  DC-coupled buffer tail has no headroom           medium    MIM input coupling with a replica gate bias      tuning bench prints the buffer's gate bias and
                                                                                                                 tail Vds at each corner
 O4  Swing is voltage-limited above about 4.5 mA      low       Tail current set at the knee of amplitude        make tail-sweep (Tail current sweep, section
-                                                               against current; the sweep found no knee up to   1): 1.276 V and 10.60 mW at 4.43 mA
+                                                               against current; the sweep found no knee up to   1): 1.313 V and 10.60 mW at 4.43 mA
                                                                6.1 mA, so the tail sits at 4.43 mA, inside the
                                                                14 mW limit
 O5  Coil loss left out of the estimate               low       Coil counted as 4kT/Rp at the tank, Rp from an   pnoise bench prints coil_rp_ohm and the coil's
@@ -101,4 +102,31 @@ R3  Start-up t90 measured against an amplitude       medium    The osc bench run
 R4  Varactor gates behind megohms settle in          medium    Each tuning point is its own transient, with     tuning bench prints each point's gate offset,
     microseconds, not in the 30 ns of a stepped                the gates started where their cycle mean         and measure/tuning.py rejects a point over
     tuning run                                                 equals vvar                                      10 mV (tests/test_tuning.py)
+==  ===============================================  ========  ===============================================  ===============================================
+
+6 Review of the plan changes
+----------------------------
+
+The plan changes (varactor well on vdd, the wake path's own boost node and
+the benches' settled starts) were read by a reviewer who saw only the
+specification, the plan and the changes. The table below lists each finding
+and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+C1  vvar no longer tracks the pfet threshold, and    high      Derive vvar from a replica varactor device, if   tuning bench at every corner (band_coverage
+    body effect moves the C-V transition, so a                 the runs show the span lost                      met with 8.53 MHz at ss_cold); cross-corner
+    shifted curve can leave the channel uncovered                                                               runs pending
+C2  Peak Vgs of the varactor has about 10 mV of      medium    Hold the peak Vgs in a row at every corner       project row varactor_gate_stress at every
+    margin at ss_cold                                                                                           corner; mismatch of the tuning bench not run
+C3  The boost node's offset from vbp is left to      medium    Check the start-up in mismatch                   osc bench's ten mismatch samples at tt print
+    settle through the 2 us filter                                                                              t90 against each sample's settled copy;
+                                                                                                                mismatch at ss_cold and ff_hot not run
+C4  The boost could charge a tenfold filter          medium    Show the faulted run failing                     the fault tail_filter_units, caught by the
+    capacitor within the pulse and mask the fault                                                               row startup in CI
+C5  The model bench may start its varactor gates     low       One start routine and tolerance in both          pending: the model is not built yet; the rule
+    differently from the tuning bench                                                                           is in its pending description
+C6  The tuning bench's CPU time was not budgeted     low       Measure CI's wall time and each bench's CPU      section 6 of the README
+                                                               time
 ==  ===============================================  ========  ===============================================  ===============================================

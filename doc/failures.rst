@@ -86,4 +86,54 @@ Vgs about 1.93 V at 1.5 V at tt. With the fix, ``signoff sim
 signoff/nattankvco.toml tuning --corner tt`` on the schematic gives
 fold_count 0 over the eight bands; band 3 reads 2509.7, 2498.7 and 2379.8 MHz
 at Vctrl 0.3, 0.6 and 1.5 V, and Kvco at the channel is 160.5 MHz/V. The
-project row tuning_monotonic now holds fold_count at 0 at every corner.
+project row tuning_monotonic holds fold_count at 0 at every corner. The fix
+did not hold at ss_cold, and section 5 replaces it.
+
+5 Varactor curve fold at the cold corner
+----------------------------------------
+
+Seen in: ``signoff run signoff/nattankvco.toml`` in CI on the schematic, with
+vvar at 0.05 V and the varactors' n-well on vctrl. The row tuning_monotonic
+failed with 8 folds at ss_cold, one in every band. In band 0 the frequency
+read 2500.07 MHz at Vctrl 0.3 V and 2500.80 MHz at 0.6 V before it fell to
+2388.93 MHz at 1.5 V. The fix of section 4 held at tt and ff_hot.
+
+Cause: the coil's series resistance falls in the cold, so its Q and the tank's
+swing rise. At ss_cold the tank swung about 0.8 V a side and the gates about
+0.62 V around vvar, against about 0.5 V at tt. With the well on vctrl, the
+gate's positive peak at Vctrl 0.3 V must stay out of accumulation, which needs
+a low vvar, and its negative peak at Vctrl 1.5 V must keep Vgs at or below
+1.98 V, which needs a high vvar. With 0.62 V of swing no vvar meets both.
+
+The attempt was a scratch deck of one varactor with its gate driven by a
+2.4 GHz sine of 0.62 V around vvar, at ss_cold, reading the capacitance in
+series with the 2.5 pF coupling from the current's fundamental. The table
+below gives that capacitance at three control voltages.
+
+=========================================  ========  =========  =========
+Varactor                                   0.3 V fF  0.45 V fF  0.6 V fF
+=========================================  ========  =========  =========
+60 fingers, well on vctrl, vvar 0.05 V     312.9     292.5      301.7
+44 fingers, well on vdd, vvar 0.15 V       139.5     140.3      143.9
+=========================================  ========  =========  =========
+
+Fix: the n-well moved to vdd, so the surface cannot accumulate, and the
+capacitance rises with Vctrl at every corner. The varactor shrank from 60 to
+44 fingers to keep Kvco under 200 MHz/V, the fixed MIM grew from 20 by 24 um
+to 20 by 26 um to keep the bands centred, and vvar rose to 0.15 V to hold the
+peak Vgs, now a project row (varactor_gate_stress). The change is recorded in
+the plan changes, section 2. With the fix, ``signoff sim
+signoff/nattankvco.toml tuning`` on the schematic gave the results in the
+table below.
+
+=======  =========  ===========  ===========  ==========
+Corner   Folds      Cover band   Margin MHz   Kvco MHz/V
+=======  =========  ===========  ===========  ==========
+tt       0          3            18.63        157.2
+ss_cold  0          0            8.53         130.7
+ff_hot   0          7            23.89        178.3
+=======  =========  ===========  ===========  ==========
+
+The cold corner's margin fell from 11.07 MHz to 8.53 MHz. With the well on
+vdd the source sits below the well, so body effect raises the threshold most
+at low Vctrl and flattens the bottom of the curve, most of all in the cold.

@@ -77,7 +77,7 @@ The project needs these tools:
 | measure | measurement code: waveforms, start-up, oscillation, tuning, noise, ISF, phase noise and the coil reduction |
 | tests | unit tests of the measurement code, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
-| doc | coil derivation, design review, design failures and the tail sweep |
+| doc | coil derivation, plan changes, design review, design failures and the tail sweep |
 
 ## 5 Sign-off
 
