@@ -45,11 +45,11 @@ xvbn_pd vbn  pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   
 * Varactor gate bias (vvar)
 * ------------------------------------------------------------------------------
 
-* about 12 uA into 12.4 kOhm gives 0.15 V at tt: the gate swings up to
-* 0.62 V at ss_cold, so at vctrl 1.5 its peak Vgs stays under 1.98 V; with the
+* about 12 uA into 17 kOhm gives 0.21 V at tt: the gate swings up to
+* 0.7 V at ss_cold, so at vctrl 1.5 its peak Vgs stays under 1.98 V; with the
 * varactor well on vdd the gate cannot accumulate, so vvar has no lower bound
 xvar_p  vvar vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=13.1
+xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=18
 * pull-down, no load current
 xvar_pd vvar pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
 
