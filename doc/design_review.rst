@@ -62,7 +62,7 @@ The table below lists the findings on ordinary operation.
 Id  Failing case                                     Severity  Fix                                              Covered by
 ==  ===============================================  ========  ===============================================  ===============================================
 O1  DC-coupled varactor gates reach accumulation at  high      Gates AC-coupled through 2.5 pF MIM and biased   project rows tuning_monotonic (fold_count at
-    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar at 0.15 V, and the      most 0) and varactor_gate_stress (peak Vgs at
+    low vctrl, so the C-V curve folds                          through 2 MOhm from vvar at 0.21 V, and the      most 0) and varactor_gate_stress (peak Vgs at
                                                                n-well on vdd, so the gate cannot accumulate     most 1.98 V), tuning bench at every corner;
                                                                (plan changes, section 2)                        the folds met on the way are in sections 4
                                                                                                                 and 5 of the design failures
@@ -116,12 +116,16 @@ and what covers it.
 Id  Failing case                                     Severity  Fix                                              Covered by
 ==  ===============================================  ========  ===============================================  ===============================================
 C1  vvar no longer tracks the pfet threshold, and    high      Derive vvar from a replica varactor device, if   tuning bench at every corner (band_coverage
-    body effect moves the C-V transition, so a                 the runs show the span lost                      met with 8.53 MHz at ss_cold); cross-corner
-    shifted curve can leave the channel uncovered                                                               runs pending
+    body effect moves the C-V transition, so a                 the runs show the span lost                      met with 5.55 MHz at ss_cold in CI); band 0
+    shifted curve can leave the channel uncovered                                                               spans 96.9 MHz there, pending as band_span;
+                                                                                                                cross-corner runs pending
 C2  Peak Vgs of the varactor has about 10 mV of      medium    Hold the peak Vgs in a row at every corner       project row varactor_gate_stress at every
-    margin at ss_cold                                                                                           corner; mismatch of the tuning bench not run
-C3  The boost node's offset from vbp is left to      medium    Check the start-up in mismatch                   osc bench's ten mismatch samples at tt print
-    settle through the 2 us filter                                                                              t90 against each sample's settled copy;
+    margin at ss_cold                                                                                           corner (1.9588 V at ss_cold in CI, after the
+                                                                                                                miss of section 6 of the design failures);
+                                                                                                                mismatch of the tuning bench not run
+C3  The boost node's offset from vbp is left to      medium    Check the start-up in mismatch                   osc bench's ten mismatch samples at tt give
+    settle through the 2 us filter                                                                              t90 of 41.6 to 46.9 ns against each sample's
+                                                                                                                settled copy (signoff run in CI);
                                                                                                                 mismatch at ss_cold and ff_hot not run
 C4  The boost could charge a tenfold filter          medium    Show the faulted run failing                     the fault tail_filter_units, caught by the
     capacitor within the pulse and mask the fault                                                               row startup in CI

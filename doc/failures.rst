@@ -121,10 +121,9 @@ Fix: the n-well moved to vdd, so the surface cannot accumulate, and the
 capacitance rises with Vctrl at every corner. The varactor shrank from 60 to
 44 fingers to keep Kvco under 200 MHz/V, the fixed MIM grew from 20 by 24 um
 to 20 by 26 um to keep the bands centred, and vvar rose to 0.15 V to hold the
-peak Vgs, now a project row (varactor_gate_stress). The change is recorded in
-the plan changes, section 2. With the fix, ``signoff sim
-signoff/nattankvco.toml tuning`` on the schematic gave the results in the
-table below.
+peak Vgs. The change is recorded in the plan changes, section 2. With the
+fix, ``signoff sim signoff/nattankvco.toml tuning`` on the schematic gave the
+results in the table below.
 
 =======  =========  ===========  ===========  ==========
 Corner   Folds      Cover band   Margin MHz   Kvco MHz/V
@@ -134,6 +133,41 @@ ss_cold  0          0            8.53         130.7
 ff_hot   0          7            23.89        178.3
 =======  =========  ===========  ===========  ==========
 
-The cold corner's margin fell from 11.07 MHz to 8.53 MHz. With the well on
-vdd the source sits below the well, so body effect raises the threshold most
-at low Vctrl and flattens the bottom of the curve, most of all in the cold.
+With the well on vdd the source sits below the well, so body effect raises
+the threshold most at low Vctrl and flattens the bottom of the curve, most of
+all in the cold.
+
+6 Varactor gate stress at the cold corner
+-----------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml tuning --corner ss_cold`` on
+the schematic, with vvar at 0.15 V, once the tuning bench printed each
+point's peak Vgs (Vctrl less the lower gate's low). The project row
+varactor_gate_stress read 2.0133 V in band 0 at Vctrl 1.5 V, against at most
+1.98 V.
+
+Cause: the gates swung about 0.67 V at ss_cold, more than the 0.62 V that
+the scratch deck of section 5 assumed.
+
+Fix: vvar rose to about 0.21 V (the vvar resistor from 12.4 kOhm to 17 kOhm).
+This moves the C-V curve about 0.06 V up in Vctrl. A first try also
+lengthened the fixed MIM to 26.1 um, which lowered every band, and at
+ss_cold band 0 then read 2487.39 MHz at Vctrl 0.3 V, 3.9 MHz above the
+channel's top, with a peak Vgs of 1.9594 V. The MIM went back to 26 um. With
+the fix, the CI run of ``signoff run signoff/nattankvco.toml`` on the
+schematic gave the results in the table below.
+
+=======  =========  ===========  ===========  ==========  ===========
+Corner   Folds      Cover band   Margin MHz   Kvco MHz/V  Peak Vgs V
+=======  =========  ===========  ===========  ==========  ===========
+tt       0          3            11.67        149.6       1.8825
+ss_cold  0          0            5.55         121.0       1.9588
+ff_hot   0          7            20.45        170.5       1.8325
+=======  =========  ===========  ===========  ==========  ===========
+
+Band 0 at ss_cold spans only 96.9 MHz over Vctrl 0.3 to 1.5 V (2491.32 to
+2394.45 MHz in the CI run of ``signoff run signoff/nattankvco.toml``), against
+the plan's budget of 139.5 MHz a band (the channel's 83.5 MHz, the largest
+band step and 16 MHz). Band 0 is the highest band, and the channel is
+covered at ss_cold only because it sits on that band. This stands in
+``signoff/pending`` under band_span.

@@ -17,7 +17,7 @@ The plan's sections 2 and 3 put the varactors' source, drain and n-well on
 vctrl, with the gates AC-coupled to the tank and biased from vvar at about
 0.2 V. The design now keeps source and drain on vctrl and puts the n-well on
 vdd. Each varactor is a pfet_01v8 of 44 fingers of 5 um by 0.35 um, and vvar
-is 0.15 V.
+is about 0.21 V.
 
 With the well on vctrl, the gate's positive peak at Vctrl 0.3 V must
 stay below flat band, and its negative peak at Vctrl 1.5 V must keep Vgs at or

@@ -26,13 +26,36 @@ b2 b1 b0 ----------------[tank: 3-bit MIM bank, nfet switches]--tankp ----------
 
 ## 1 Results
 
-The table below gives each locked row at the typical corner (tt, 1.8 V, 27 C)
-from the schematic, as printed by `signoff run signoff/nattankvco.toml` in CI.
-Rows that are not met stand in `signoff/pending` with their reason. The phase
-noise is an estimate from .noise densities at the bias point and a 16-phase
-ISF from charge injection, which ignores cyclostationary noise.
+The table below gives each row's worst figure over the corners tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and, for the
+mismatch rows, over ten fixed-seed samples at tt. Every figure is from the
+schematic, as printed by `signoff run signoff/nattankvco.toml` and
+`signoff run signoff/nattankvco_core.toml` in the CI run of `.ci/run` on a
+clean clone. Rows that are not met stand in `signoff/pending` with their
+reason. The phase noise is an estimate from .noise densities at the bias point
+and a 16-phase ISF from charge injection, which ignores cyclostationary noise.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| function_typical | 2400 to 2483.5 MHz at tt | 2451.1 MHz | tt | met |
+| function_corners | 2200 to 2700 MHz | 2575.4 MHz | ff_hot | met |
+| band_coverage | margin at least 0 MHz | 5.55 MHz | ss_cold | met |
+| amplitude | at least 0.7 V peak | 1.091 V | ff_hot | met |
+| amplitude_mismatch | at least 0.7 V peak | 1.297 V | tt, sample 4 | met |
+| symmetry_duty | at most 2 % | 0.407 % | tt, sample 4 | met |
+| symmetry_amplitude | at most 5 % | 2.266 % | tt, sample 9 | met |
+| startup | at most 200 ns | 54.68 ns | ss_cold | met |
+| phase_noise_typical | at most -108 dBc/Hz at tt | -123.25 dBc/Hz | tt | met |
+| phase_noise | at most -104 dBc/Hz | -119.52 dBc/Hz | ff_hot | met |
+| phase_noise_stretch | at most -114 dBc/Hz | -123.25 dBc/Hz | tt | met |
+| buffer_swing | at least 300 mVpp | 996.2 mVpp | ff_hot | met |
+| power | at most 14 mW at tt | 10.59 mW | tt | met |
+| coil_q | 9.5 to 10.5 | 9.99 | tt | met |
+| powerdown_current | at most 1 uA | 0.0113 uA | ff_hot, 85 C | met |
+| model_agreement | at most 1 % | none | | pending, the model is not built yet |
+| core_amplitude | at least 0.7 V peak | 1.251 V on the schematic | ff_hot | pending, the core is not drawn yet |
+| tuning_monotonic (project) | 0 folds | 0 folds | every corner | met |
+| varactor_gate_stress (project) | at most 1.98 V | 1.959 V | ss_cold | met |
 
 ## 2 Ports
 
@@ -86,4 +109,27 @@ ss_cold and ff_hot, with ten fixed-seed mismatch samples at tt for the rows
 that ask for them. `signoff/nattankvco_core.toml` holds the drawn core's row;
 the core is not drawn yet, so that row runs on the schematic and is pending.
 
-CI_TIMES
+## 6 CI time
+
+The run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
+1465 s of wall time (24 min 25 s), of which 1115 s went to the spec check of
+`signoff/nattankvco.toml` and 271 s to its planted fault. The table below
+gives each bench's CPU time in that run, summed over its corners and samples.
+CPU time was read once a second from each ngspice and Python process in the
+bench's run folder, so each process may be short by up to one second, and a
+process that ended within a second was not seen.
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| osc | tt, ss_cold, ff_hot and 10 mismatch samples at tt | 57.2 min (4.3 to 4.5 min a run) |
+| tuning | tt, ss_cold, ff_hot, 40 points each | 46.0 min (14.8 to 16.3 min a corner) |
+| pnoise | tt, ss_cold, ff_hot | 16.0 min (5.2 to 5.4 min a corner) |
+| tail_filter_units fault | osc at tt, ss_cold and ff_hot | 13.2 min |
+| core | tt, ss_cold, ff_hot | 1.6 min |
+| pdown | tt, ss_cold and ff_hot at 85 C | about 1 s |
+| coil | tt | not seen, under 1 s |
+| unit tests | pytest | 13.4 s of wall time |
+
+The whole run used 135 min of user CPU time. The tuning bench is the longest
+single run, so `signoff/nattankvco.toml` doubles the sign-off time-out with
+`patience = 2`.
