@@ -38,7 +38,7 @@ and a 16-phase ISF from charge injection, which ignores cyclostationary noise.
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | function_typical | 2400 to 2483.5 MHz at tt | 2451.1 MHz | tt | met |
-| function_corners | 2200 to 2700 MHz | 2575.4 MHz | ff_hot | met |
+| function_corners | 2200 to 2700 MHz | 2335.9 to 2575.4 MHz | ss_cold, ff_hot | met |
 | band_coverage | margin at least 0 MHz | 5.55 MHz | ss_cold | met |
 | amplitude | at least 0.7 V peak | 1.091 V | ff_hot | met |
 | amplitude_mismatch | at least 0.7 V peak | 1.297 V | tt, sample 4 | met |
