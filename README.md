@@ -131,5 +131,4 @@ process that ended within a second was not seen.
 | unit tests | pytest | 13.4 s of wall time |
 
 The whole run used 135 min of user CPU time. The tuning bench is the longest
-single run, so `signoff/nattankvco.toml` doubles the sign-off time-out with
-`patience = 2`.
+single run, so `signoff/nattankvco.toml` gives it a time-out of 40 minutes.
