@@ -13,7 +13,7 @@
 * on vctrl, the cold tank's 0.8 V swing folded it). The gate is AC-coupled to
 * the tank and held at vvar.
 * 44 fingers of 5 x 0.35 um give about 140 to 460 fF in series with the
-* coupling, about 140 MHz of span with Kvco under 200 MHz/V
+* coupling, 103 to 129 MHz of span a band at tt with Kvco under 200 MHz/V
 xvarp   vctrl gatep vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
 +       ad=31.9 as=33.35 pd=12.76 ps=23.34
 xvarn   vctrl gaten vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
