@@ -68,25 +68,16 @@ def test_uncovered_channel_gives_negative_margin():
 
 
 @pytest.mark.parametrize("where", ["point 0 0.3", "point 7 1.5"])
-def test_worst_amplitude_and_swing_at_either_end(where):
-    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.50")
-    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.50")
+def test_worst_amplitude_swing_and_stress_at_either_end(where):
+    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.9700")
+    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.9700")
     band, vctrl = where.split()[1:]
     freq = "2600.00" if band == "0" else "2450.00"
-    text = replace(text, where, f"{where} {freq} 0.7510 301.0 0.10 1.50")
+    text = replace(text, where, f"{where} {freq} 0.7510 301.0 0.10 2.0400")
     summary = summarize(read_points(text))
     assert summary["vpk_min_v"] == pytest.approx(0.751)
     assert summary["swing_min_mvpp"] == pytest.approx(301.0)
-
-
-@pytest.mark.parametrize("where", ["point 0 0.3", "point 7 1.5"])
-def test_worst_varactor_stress_at_either_end(where):
-    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.9700")
-    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.9700")
-    band = where.split()[1]
-    freq = "2600.00" if band == "0" else "2450.00"
-    text = replace(text, where, f"{where} {freq} 0.9000 440.0 0.10 2.0400")
-    assert summarize(read_points(text))["vgs_peak_max_v"] == pytest.approx(2.04)
+    assert summary["vgs_peak_max_v"] == pytest.approx(2.04)
 
 
 def test_fold_is_counted():
