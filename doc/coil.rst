@@ -156,9 +156,24 @@ tc2 = -7.5e-7 per K2. The kit quotes them about 30 C. The model applies them
 about ngspice's nominal 27 C, where the sheet resistance is taken as
 0.0285 Ohm per square. The met4 lines use the same figures, since the kit's met4
 coefficient (tc1rm4, 3.424e-3 per K) differs by 2 %. The substrate resistances carry no
-coefficient. The model does not follow the kit's resistor corners (met5 at
-0.0234 and 0.0336 Ohm per square), so at the ss and ff corners its Q changes
-with temperature only.
+coefficient.
+
+Every metal resistance is also scaled by rm5 / 0.0285, where rm5 is the met5
+sheet resistance that the kit's resistor and capacitor corner file sets
+(0.0285 Ohm per square typical, 0.03361 with high and 0.02339 with low
+resistors and capacitors, and 0.0358 and 0.0212 for the mixed files). The
+coil therefore follows the corner's metal as well as its temperature, and the
+hot coil with high metal resistance, its worst case for Q, appears at the
+crossing of fast transistors with high passives. The coil bench gave these
+figures (``signoff sim signoff/nattankvco.toml coil`` at each corner):
+
+=========  =============  ======  =========
+Corner     rm5            Qdiff   Rp
+=========  =============  ======  =========
+tt         0.0285         9.99    463 Ohm
+ss_cold    0.03361        10.86   503 Ohm
+ff_hot     0.02339        10.11   469 Ohm
+=========  =============  ======  =========
 
 2.7 Value table
 ---------------
@@ -191,6 +206,7 @@ Rsub (centre)       390 Ohm           assumed substrate
 Csub (centre)       26.6 fF           assumed substrate
 Ctap                14.0 fF           LEF, met4 tap line
 tc1, tc2            3.5e-3, -7.5e-7   met5, on every metal resistance
+metal               rm5 / 0.0285      kit corner, on every metal resistance
 ==================  ================  ============================================
 
 3 Differential reduction
@@ -286,4 +302,4 @@ The model's values are computed, not fitted to an electromagnetic simulation
 or a measurement, and no such data exist for this coil. The substrate
 resistivity is assumed (section 2.5), and Lp is tuned to the stated Q
 (section 2.3). The coupling k1 rests on a filament sum that reads 4 % below
-the Mohan expressions. The coil does not follow the kit's resistor corners.
+the Mohan expressions.
