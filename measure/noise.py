@@ -2,7 +2,6 @@
 # noise.py   per-device .noise densities referred to the input
 # ------------------------------------------------------------------------------
 
-import fnmatch
 from dataclasses import dataclass
 
 import numpy as np
@@ -110,37 +109,6 @@ def input_referred(result):
     return {name: density / result.transfer for name, density in result.output.items()}
 
 
-def group(result, groups, rest=None):
-    """Sum the input-referred densities of devices by name pattern.
-
-    groups maps a source name to a list of fnmatch patterns, matched without
-    regard to case. A device that matches two groups raises. A device that
-    matches none goes to the group named rest, or raises when rest is None,
-    so no device is dropped unseen. A group that matches nothing raises.
-    """
-    referred = input_referred(result)
-    sums = {name: np.zeros_like(result.frequency) for name in groups}
-    members = {name: [] for name in groups}
-    for device, density in referred.items():
-        hits = [name for name, patterns in groups.items()
-                if any(fnmatch.fnmatch(device.lower(), pattern.lower()) for pattern in patterns)]
-        if len(hits) > 1:
-            raise NoiseError(f"device {device} matches groups {', '.join(hits)}")
-        if not hits:
-            if rest is None:
-                raise NoiseError(f"device {device} matches no group")
-            sums.setdefault(rest, np.zeros_like(result.frequency))
-            members.setdefault(rest, [])
-            hits = [rest]
-        sums[hits[0]] = sums[hits[0]] + density
-        members[hits[0]].append(device)
-
-    empty = [name for name in groups if not members[name]]
-    if empty:
-        raise NoiseError(f"no device matches group {', '.join(empty)}")
-    return sums, members
-
-
 def density_at(frequency, density, at):
     """Density at one frequency, interpolated on log-log axes."""
     frequency = np.asarray(frequency, dtype=float)
@@ -152,7 +120,21 @@ def density_at(frequency, density, at):
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
 
 
-def group_density(result, groups, at, rest=None):
-    """Each group's input-referred density at one frequency, A^2/Hz."""
-    sums, _ = group(result, groups, rest)
-    return {name: density_at(result.frequency, values, at) for name, values in sums.items()}
+def sum_members(result, membership):
+    """Sum the input-referred densities of devices by a name-to-group map.
+
+    Every device of the run must have a group, else NoiseError, so no source
+    is dropped unseen. Groups with no device in the run raise too.
+    """
+    referred = input_referred(result)
+    unknown = sorted(set(referred) - set(membership))
+    if unknown:
+        raise NoiseError(f"{len(unknown)} devices of the run have no group ({', '.join(unknown[:3])})")
+    sums = {}
+    for device, density in referred.items():
+        group_name = membership[device]
+        sums[group_name] = sums.get(group_name, 0.0) + density
+    empty = sorted(set(membership.values()) - set(sums))
+    if empty:
+        raise NoiseError(f"no device of the run is in group {', '.join(empty)}")
+    return sums

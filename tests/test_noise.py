@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.noise import (NoiseError, _device_totals, density_at, group, group_density,
-                           input_referred, read_noise, thermal_current)
+from measure.noise import (NoiseError, _device_totals, density_at, input_referred, read_noise,
+                           sum_members, thermal_current)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -48,32 +48,6 @@ def test_transfer_falls_with_the_capacitor(ladder):
     high = density_at(ladder.frequency, ladder.transfer, 1e9)
     assert low == pytest.approx(800.0 ** 2, rel=1e-3, abs=0)
     assert high == pytest.approx(800.0 ** 2 / (1 + (1e9 / 198.9e6) ** 2), rel=0.02, abs=0)
-
-
-def test_groups(ladder):
-    densities = group_density(ladder, {"shunt": ["R1"], "ladder": ["r3", "r4"]}, 1e6)
-    assert densities["shunt"] == pytest.approx(thermal_current(1e3), rel=1e-3, abs=0)
-    assert densities["ladder"] == pytest.approx(thermal_current(4e3), rel=1e-3, abs=0)
-
-
-def test_rest_group(ladder):
-    densities = group_density(ladder, {"ladder": ["r[34]"]}, 1e6, rest="other")
-    assert densities["other"] == pytest.approx(thermal_current(1e3), rel=1e-3, abs=0)
-
-
-def test_unmatched_device_fails(ladder):
-    with pytest.raises(NoiseError, match="r1 matches no group"):
-        group(ladder, {"ladder": ["r3", "r4"]})
-
-
-def test_device_in_two_groups_fails(ladder):
-    with pytest.raises(NoiseError, match="r3"):
-        group(ladder, {"shunt": ["r1", "r3"], "ladder": ["r3", "r4"]})
-
-
-def test_empty_group_fails(ladder):
-    with pytest.raises(NoiseError, match="pair"):
-        group(ladder, {"all": ["r*"], "pair": ["m.*"]})
 
 
 def test_frequency_outside_the_run_fails(ladder):
@@ -121,3 +95,23 @@ def test_squared_units(tmp_path):
                     " 1e6 4e-18 4e-18 1e-23\n 1e7 4e-18 4e-18 1e-23\n")
     result = read_noise(path, squared=True)
     assert np.allclose(input_referred(result)["r1"], 1e-23, rtol=1e-9, atol=0)
+
+
+# ------------------------------------------------------------------------------
+# Groups by a device map
+# ------------------------------------------------------------------------------
+
+def test_sum_members(ladder):
+    sums = sum_members(ladder, {"r1": "shunt", "r3": "ladder", "r4": "ladder"})
+    assert density_at(ladder.frequency, sums["shunt"], 1e6) == pytest.approx(thermal_current(1e3), rel=1e-3, abs=0)
+    assert density_at(ladder.frequency, sums["ladder"], 1e6) == pytest.approx(thermal_current(4e3), rel=1e-3, abs=0)
+
+
+def test_sum_members_device_without_group_fails(ladder):
+    with pytest.raises(NoiseError, match="no group"):
+        sum_members(ladder, {"r1": "shunt", "r3": "ladder"})
+
+
+def test_sum_members_group_without_device_fails(ladder):
+    with pytest.raises(NoiseError, match="pair"):
+        sum_members(ladder, {"r1": "shunt", "r3": "ladder", "r4": "ladder", "m9": "pair"})

@@ -54,8 +54,9 @@ def reference(tank):
 def resistor(tank):
     tank.ngspice("rlc_noise.sp")
     result = noise.read_noise(tank.folder / "rlc_noise.dat")
-    white = noise.group_density(result, {"tank": ["r1"]}, 50e6)["tank"]
-    at_offset = noise.group_density(result, {"tank": ["r1"]}, OFFSET)["tank"]
+    density = noise.sum_members(result, {"r1": "tank"})["tank"]
+    white = noise.density_at(result.frequency, density, 50e6)
+    at_offset = noise.density_at(result.frequency, density, OFFSET)
     return pnoise.Source("tank", "tank", white, at_offset)
 
 
