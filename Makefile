@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIGS = signoff/nattankvco.toml signoff/nattankvco_core.toml
 
-.PHONY: all osc test unit signoff tail-sweep clean
+.PHONY: all osc test unit signoff tail-sweep crossings mismatch clean
 
 # osc bench at typical
 all: osc
@@ -27,6 +27,17 @@ signoff:
 # amplitude against tail current at typical
 tail-sweep:
 	$(PYTHON) scripts/tail_sweep.py --out doc/tail_sweep.rst --plot doc/tail_sweep.png
+
+# budgets at the corner crossings, on the schematic
+CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ss_cold_low_passives_high_supply,ff_hot_high_passives,ff_hot_high_passives_low_supply
+crossings:
+	$(PYTHON) scripts/sweep.py --title "corner crossings" --corners $(CROSSINGS) \
+	  --benches pdown,osc,tuning --out build/sweeps/crossings --doc doc/crossings.rst
+
+# budgets in ten mismatch samples at the outer corners, on the schematic
+mismatch:
+	$(PYTHON) scripts/sweep.py --title "mismatch at the outer corners" --corners ss_cold,ff_hot \
+	  --benches osc,tuning --samples 10 --out build/sweeps/mismatch --doc doc/mismatch.rst
 
 clean:
 	rm -rf build
