@@ -8,7 +8,6 @@ Run from the project root under signoff, which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP.
 """
 
-import fnmatch
 import math
 import os
 import subprocess
@@ -17,30 +16,45 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import isf, noise, oscillation, pnoise
+from measure import isf, netlist, noise, oscillation, pnoise
 from measure.waveform import read_wrdata
 
 OFFSET  = 1e6       # Hz
 WHITE   = 2.44e9    # Hz, where the white floor is read
 CHARGE  = 18e-15    # C, about 1 % of the tank's peak charge
+TAP_CHARGE = 90e-15 # C, five times, since the tap's ISF is ten times smaller
 START   = 60e-9     # s, first pulse after the run has settled
 STOP    = 400e-9    # s
+STEP    = 2e-12     # s, largest time step of the transients
+
+# At the tap, 18 fC left the ISF's mean in the numerical noise: at tt it read
+# -8.6e9 rad/C with a 1 ps step and +0.2e9 with 2 ps. With 90 fC it read
+# -3.5e9 and -1.6e9, and the tail chain's share moved by 0.8 dB between them.
 KVCO_STEP = 0.05    # V, second vctrl point for the loop-filter figure
 LOOP_FILTER = 10e3  # Ohm
 
-# Devices by source. The coil's resistors are left out of the .noise sums
-# because its loss enters once, as 4kT/Rp from the AC run.
-TANK_GROUPS = {
-    "pair":          ["*xcore.xpair.*"],
-    "varactor":      ["*xcore.xtank.xvar*"],
-    "varactor_bias": ["*xcore.xtank.xbias*"],
-    "bank":          ["*xcore.xtank.xsw*", "*xcore.xtank.xup*"],
-    "buffer":        ["*xdut.xbuffer.*"],
-}
-GATE_RESISTOR = "*xcore.xtank.xbiasp*"
-TAP_GROUPS = {
-    "tail_chain":    ["*xcore.xtail.*", "*xdut.xbias.*"],
-}
+# Nets of the core's ports as the harness names them
+PORTS = netlist.CorePorts(
+    tankp="xvco.xdut.tankp", tankn="xvco.xdut.tankn", tap="xvco.xdut.tap",
+    vctrl="xvco.vctrl", vvar="xvco.xdut.vvar", bits=("xvco.b0", "xvco.b1", "xvco.b2"))
+
+# Core devices are grouped by model and nets, because the extracted core
+# numbers each finger as a device of its own. The buffer, the bias block, the
+# coil and the harness stay schematics, so their devices are grouped by the
+# instance that holds them. The coil's loss enters once, as 4kT/Rp from the
+# AC run, and the harness's resistors are the bench's, not the IP's.
+TANK_GROUPS = ("pair", "varactor", "varactor_bias", "bank", "buffer")
+TAP_GROUPS = ("tail_chain",)
+LEFT_OUT = ("dummy", "coil", "harness")
+BLOCKS = (
+    (".xvco.xdut.xcore.", None),
+    (".xvco.xdut.xbuffer.", "buffer"),
+    (".xvco.xload", "buffer"),
+    (".xvco.xdut.xbias.", "tail_chain"),
+    (".xvco.xdut.xcoil.", "coil"),
+    (".xcoilalone.", "coil"),
+    (".xvco.", "harness"),
+)
 
 ROOT = Path.cwd()
 
@@ -72,7 +86,24 @@ def preamble(title, tune=0.9):
     ])
 
 
-def noise_deck():
+def listing_deck():
+    return preamble("pnoise bench: flattened listing") + """
+* same sources as the noise run, so both list the same devices
+itank xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
+itap  0 xvco.xdut.tap dc 0 ac 1
+xcoilalone coilp coiln coiltap 0 coil
+icoil coiln coilp dc 0 ac 1
+
+.control
+set width=100000
+listing e
+quit
+.endc
+.end
+"""
+
+
+def noise_deck(gate):
     return preamble("pnoise bench: noise densities and coil loss") + """
 itank xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 itap  0 xvco.xdut.tap dc 0 ac 1
@@ -93,7 +124,7 @@ noise v(xvco.xdut.tap) itap dec 10 1e5 1e10 1
 setplot noise1
 wrdata noise_tap.dat all
 destroy all
-noise v(xvco.xdut.xcore.xtank.gatep) itank dec 10 1e5 1e10 1
+noise v(""" + gate + """) itank dec 10 1e5 1e10 1
 setplot noise1
 wrdata noise_gate.dat all
 destroy all
@@ -116,7 +147,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn)
-tran 1p {stop * 1e9:.0f}n 0 1p
+tran {STEP * 1e12:.0f}p {stop * 1e9:.0f}n 0 {STEP * 1e12:.0f}p
 let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
 wrdata {name}.dat tank
 .endc
@@ -145,6 +176,29 @@ def figure(text, name):
     raise SystemExit(f"pnoise: no {name} in the run's output")
 
 
+def groups_of(devices):
+    """Source group of every noisy device, and every device of the core."""
+    core = []
+    membership = {}
+    for device in devices:
+        name = "." + device.name.split(".", 1)[-1]
+        for prefix, group_name in BLOCKS:
+            if name.startswith(prefix):
+                break
+        else:
+            raise SystemExit(f"pnoise: device {device.name} lies in no block")
+        if group_name is None:
+            core.append(device)
+        elif device.kind != "capacitor":
+            membership[device.name] = group_name
+    if not core:
+        raise SystemExit("pnoise: no core device in the listing")
+    roles = netlist.core_roles(core, PORTS)
+    membership.update({name: "tail_chain" if role == "tail" else role
+                       for name, role in roles.items()})
+    return membership, core
+
+
 # ------------------------------------------------------------------------------
 # Estimate
 # ------------------------------------------------------------------------------
@@ -153,19 +207,36 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     celsius = float(environment("SIGNOFF_TEMP"))
 
+    # devices of the simulated netlist, by model and nets
+    try:
+        devices = netlist.read_listing(ngspice(folder, "listing", listing_deck()))
+        membership, core = groups_of(devices)
+        gate_net = netlist.gate_beside(core, PORTS, PORTS.tankp)
+        gate_ends = netlist.resistor_ends(core)
+    except netlist.NetlistError as error:
+        raise SystemExit(f"pnoise: {error}") from None
+    counts = {name: list(membership.values()).count(name)
+              for name in TANK_GROUPS + TAP_GROUPS + LEFT_OUT}
+    print("groups: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
+
     # densities and coil loss
-    output = ngspice(folder, "noise", noise_deck())
+    output = ngspice(folder, "noise", noise_deck(gate_net))
     rp = figure(output, "coil_rp_ohm")
     if not rp > 0:
         raise SystemExit("pnoise: coil loss is not positive")
-    tank = noise.read_noise(folder / "noise_tank.dat")
-    tap = noise.read_noise(folder / "noise_tap.dat")
-    tank_groups = {name: (noise.density_at(tank.frequency, values, WHITE),
-                          noise.density_at(tank.frequency, values, OFFSET))
-                   for name, values in noise.group(tank, TANK_GROUPS, rest="elsewhere")[0].items()}
-    tap_groups = {name: (noise.density_at(tap.frequency, values, WHITE),
-                         noise.density_at(tap.frequency, values, OFFSET))
-                  for name, values in noise.group(tap, TAP_GROUPS, rest="elsewhere")[0].items()}
+
+    def densities(path, names):
+        result = noise.read_noise(path)
+        try:
+            sums = noise.sum_members(result, membership)
+        except noise.NoiseError as error:
+            raise SystemExit(f"pnoise: {path.name}: {error}") from None
+        return {name: (noise.density_at(result.frequency, sums[name], WHITE),
+                       noise.density_at(result.frequency, sums[name], OFFSET))
+                for name in names}
+
+    tank_groups = densities(folder / "noise_tank.dat", TANK_GROUPS)
+    tap_groups = densities(folder / "noise_tap.dat", TAP_GROUPS)
 
     sources = [pnoise.Source(name, "tank", *tank_groups[name]) for name in TANK_GROUPS]
     sources += [pnoise.Source(name, "tap", *tap_groups[name]) for name in TAP_GROUPS]
@@ -180,12 +251,12 @@ def main():
     plan_tap = isf.plan(time, voltage, plan_tank.times[-1] + isf.SPACING)
     injection = (isf.pwl_source("itankinject", "xvco.xdut.tankp", plan_tank.times, CHARGE,
                                 ground="xvco.xdut.tankn")
-                 + isf.pwl_source("itapinject", "xvco.xdut.tap", plan_tap.times, CHARGE))
+                 + isf.pwl_source("itapinject", "xvco.xdut.tap", plan_tap.times, TAP_CHARGE))
     ngspice(folder, "injected", transient_deck("injected", injection))
     injected = read_wrdata(folder / "injected.dat")
     isfs = {
         "tank": isf.measure(time, voltage, injected["time"], injected["tank"], plan_tank, CHARGE),
-        "tap":  isf.measure(time, voltage, injected["time"], injected["tank"], plan_tap, CHARGE),
+        "tap":  isf.measure(time, voltage, injected["time"], injected["tank"], plan_tap, TAP_CHARGE),
     }
     estimate = pnoise.estimate(sources, isfs, OFFSET)
 
@@ -202,9 +273,10 @@ def main():
     # and the two gates are uncorrelated.
     gate = noise.read_noise(folder / "noise_gate.dat")
     resistors = [density for name, density in gate.output.items()
-                 if fnmatch.fnmatch(name.lower(), GATE_RESISTOR)]
+                 if membership.get(name) == "varactor_bias"
+                 and gate_net in gate_ends.get(name, ())]
     if not resistors:
-        raise SystemExit("pnoise: no gate bias resistor in the gate noise run")
+        raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
     gate_density = noise.density_at(gate.frequency, sum(resistors), OFFSET)
     gate_fm = 2 * pnoise.fm_noise(kvco / 2, gate_density, OFFSET)
     shares = dict(estimate.shares, varactor_bias_fm=gate_fm)
