@@ -19,6 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import isf, netlist, noise, oscillation, pnoise
 from measure.waveform import read_wrdata
 
+# At the tap, 18 fC left the ISF's mean in the numerical noise: at tt it read
+# -8.6e9 rad/C with a 1 ps step and +0.2e9 with 2 ps. With 90 fC it read
+# -3.5e9 and -1.6e9, and the tail chain's share moved by 0.8 dB between them.
 OFFSET  = 1e6       # Hz
 WHITE   = 2.44e9    # Hz, where the white floor is read
 CHARGE  = 18e-15    # C, about 1 % of the tank's peak charge
@@ -27,9 +30,6 @@ START   = 60e-9     # s, first pulse after the run has settled
 STOP    = 400e-9    # s
 STEP    = 2e-12     # s, largest time step of the transients
 
-# At the tap, 18 fC left the ISF's mean in the numerical noise: at tt it read
-# -8.6e9 rad/C with a 1 ps step and +0.2e9 with 2 ps. With 90 fC it read
-# -3.5e9 and -1.6e9, and the tail chain's share moved by 0.8 dB between them.
 KVCO_STEP = 0.05    # V, second vctrl point for the loop-filter figure
 LOOP_FILTER = 10e3  # Ohm
 
