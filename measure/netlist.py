@@ -143,7 +143,8 @@ def core_roles(devices, ports):
 
     pair: nfet with its gate on one tank node and its channel on the other.
     varactor: pfet with drain and source on vctrl.
-    varactor_bias: any resistor or MOS that touches a varactor gate.
+    varactor_bias: any resistor or MOS that touches a varactor gate, or the
+    far end of a resistor that does (the gate bias and its reset switches).
     bank: MOS with its gate on a band bit.
     tail: pfet with its channel on the tap, and every resistor or MOS that
     touches its gate. dummy: MOS with drain, gate and source on one net.
@@ -155,9 +156,13 @@ def core_roles(devices, ports):
     varactors = [device for device in mos
                  if device.kind == "pfet" and device.nets[0] == device.nets[2] == ports.vctrl]
     varactor_gates = {device.nets[1] for device in varactors}
+    ends = resistor_ends(devices)
+    gate_network = set(varactor_gates)
+    for device in devices:
+        if device.kind == "resistor" and ends[device.name] & varactor_gates:
+            gate_network |= ends[device.name]
     tails = [device for device in mos if device.kind == "pfet" and ports.tap in device.channel]
     tail_gates = {device.nets[1] for device in tails}
-    ends = resistor_ends(devices)
 
     roles = {}
     for device in devices:
@@ -175,7 +180,7 @@ def core_roles(devices, ports):
             if (device.kind == "nfet" and device.nets[1] in tank
                     and (tank - {device.nets[1]}) & device.channel):
                 hits.append("pair")
-            if nets & varactor_gates:
+            if nets & gate_network:
                 hits.append("varactor_bias")
             if device.kind != "resistor" and device.nets[1] in ports.bits:
                 hits.append("bank")

@@ -59,6 +59,9 @@ def test_roles():
         "r.xvco.xdut.xcore.xtank.xbiasn.x0.rhead": "varactor_bias",
         "r.xvco.xdut.xcore.xtank.xbiasn.x0.rbody": "varactor_bias",
         "m.xvco.xdut.xcore.xtank.xresetp.msky130_fd_pr__nfet_01v8": "varactor_bias",
+        "m.xvco.xdut.xcore.xtank.xresetn.msky130_fd_pr__nfet_01v8": "varactor_bias",
+        "r.xvco.xdut.xcore.xtank.xseriesn.x0.rhead": "varactor_bias",
+        "r.xvco.xdut.xcore.xtank.xseriesn.x0.rbody": "varactor_bias",
         "m.xvco.xdut.xcore.xtank.xswlsbp.msky130_fd_pr__nfet_01v8": "bank",
         "m.xvco.xdut.xcore.xtank.xuplsbp.msky130_fd_pr__pfet_01v8": "bank",
     }
