@@ -134,3 +134,63 @@ C5  The model bench may start its varactor gates     low       One start routine
 C6  The tuning bench's CPU time was not budgeted     low       Measure CI's wall time and each bench's CPU      section 6 of the README
                                                                time
 ==  ===============================================  ========  ===============================================  ===============================================
+
+7 Review of the first cut
+-------------------------
+
+The first cut was read as at a design review: its netlists, the log of a CI
+run on a clean clone, and the waveforms of the osc, tuning and pnoise benches
+at tt, ss_cold and ff_hot, all on the schematic. The table below lists each
+finding and what covers it now.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+V1  Band coverage held by luck: 5.55 MHz at          high      Tank resized for a span of at least 160 MHz a    project rows band_span, band_coverage_margin
+    ss_cold, spans of 76 to 97 MHz against steps of            band, a step of at most the span less            and kvco_channel on the extracted core at
+    29 to 42 MHz, the C-V transition at the top of             123.5 MHz, edge budgets at the corners and       every corner; the crossings sweep
+    the window                                                 Kvco at most 300 MHz/V                           (``make crossings``)
+V2  Start-up copy at 91.0 % of the settled copy at   high      Start-up and settled transients of one netlist   project row wake_settling at every corner, and
+    ss_cold and 101.7 % at ff_hot, so t90 passed by            in one run, with the wake-up landing on the      wake_settling_mismatch across ten samples at tt
+    one point                                                  settled amplitude                                (osc bench, measure/wake.py and its tests)
+V3  The coil follows temperature but not the metal   medium    Every metal resistance of the coil scales with   coil bench at each corner (Tank coil model,
+    corner                                                     the corner's met5 sheet resistance rm5           section 2.6); crossing ff_hot_high_passives
+V4  The extracted core numbers each finger as a      high      Noise sources grouped by model and nets from     tests/test_netlist.py; pnoise bench on the
+    device, so name patterns match nothing and                 ngspice's flattened listing; parallel fingers    extracted core at every corner;
+    transients slow down                                       merged into one instance in the project's own    tests/test_merge_fingers.py
+                                                               extraction
+V5  CI took 124 CPU minutes before extraction        medium    One transient a tuning point, one netlist for    CI wall time and each bench's CPU time, README
+                                                               the osc bench's two transients, shorter pnoise   section 6
+                                                               transients, merged fingers
+V6  Peak varactor Vgs 21 mV inside its limit at      medium    Peak Vgs held at every corner, crossing and      project row varactor_gate_stress; the
+    ss_cold, and no mismatch away from tt                      mismatch sample                                  crossings and mismatch sweeps (``make
+                                                                                                                crossings``, ``make mismatch``)
+==  ===============================================  ========  ===============================================  ===============================================
+
+8 Review of the revised plan
+----------------------------
+
+The revised plan was read, with the specification alone, by a reviewer who
+had no part in it. The table below lists each finding and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+D1  Centring band 4 leaves the fast corner short     high      Edge budgets: band 0 at 0.3 V at least           tuning bench prints band0_top_mhz,
+    (band 7 at 1.5 V near 2388 MHz at ff_hot)                  2503.5 MHz at the slowest corner, band 7 at      band7_bottom_mhz and band4_mid_mhz; rows
+                                                               1.5 V at most 2380 MHz at the fastest            crossing_band_top and crossing_band_bottom of
+                                                                                                                the crossings sweep
+D2  Low-resistance passives at -40 C raise the       high      Coupling divider sized for the cold low-         rows varactor_gate_stress and
+    swing and the peak Vgs to about 2.10 V                     resistance crossing, coil on the corner's        crossing_varactor_gate_stress at
+                                                               metal                                            ss_cold_low_passives and
+                                                                                                                ss_cold_low_passives_high_supply
+D3  Varactor gates recover through megohms for       medium    Gates tied to vvar while the wake pulse is       project rows wake_frequency and
+    microseconds after wake, so the start-up                   high                                             wake_frequency_mismatch
+    frequency sits 6 to 26 MHz high
+D4  Two copies in one netlist get two mismatch       medium    Start-up and settled transients of one netlist   osc bench; rows amplitude_mismatch,
+    draws                                                      in one ngspice run                               symmetry_duty, symmetry_amplitude and the wake
+                                                                                                                rows across mismatch
+D5  CI after extraction does not close at the        medium    CPU budget a bench, one extracted osc run timed  README section 6; plan changes, section 5
+    first cut's packing                                        first, and parallel fingers merged through
+                                                               signoff's extracted key
+==  ===============================================  ========  ===============================================  ===============================================

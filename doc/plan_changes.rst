@@ -84,3 +84,31 @@ this:
 The tuning bench's CPU time rises from the plan's 4 minutes to about 16
 minutes a corner. CI runs its three corners side by side, so the wall time
 stays inside 30 minutes.
+
+5 Extraction with merged fingers
+--------------------------------
+
+The plan's section 7 asks for few, wide fingers and allows the project's own
+extraction where finger count alone cannot meet the CPU budgets. Magic
+extracts each finger as its own device, and the drawn core holds about 350
+fingers (the tail mirror alone 180 of 5 um). A scratch run of the core bench
+at tt on the per-finger extraction took 228 s of CPU time against 29.3 s on
+the schematic. ``scripts/merge_fingers.py`` therefore merges the fingers that
+share model, nets and length into one kit instance with their summed width,
+areas and perimeters and nf set to the finger count, and keeps every
+parasitic capacitor of Magic's extraction. On the same bench the merged
+netlist took 39.6 s, and the amplitude moved from 1.266 V per finger to
+1.256 V merged. The merged netlist is what signoff's ``extracted`` key names,
+so LVS holds it to the schematic and its capacitance to Magic's.
+
+6 Noise sources by model and nets
+---------------------------------
+
+The plan's section 5 groups the noise sources by model and nets. The pnoise
+bench lists the flattened netlist that it simulates (ngspice's expanded
+listing) and gives each core device a role from its model and the nets it
+touches: the pair, the varactors, their bias network, the bank and the tail
+with its filter. Devices of the buffer, the bias block, the coil and the
+harness, which stay schematics, are grouped by the instance that holds them.
+A core device with no role or two, a role that no device holds, and a device
+of the noise run with no group each stop the bench.
