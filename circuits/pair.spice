@@ -7,9 +7,10 @@
 * cross-coupled devices
 * w 24 gives gm near 25 mS at 2.25 mA, twice the tank loss at ff_hot
 * l 0.15 keeps the gate and junction load on the tank small
-xleft  tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-+      ad=3.48 as=4.35 pd=2.32 ps=8.90
-xright tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-+      ad=3.48 as=4.35 pd=2.32 ps=8.90
+* 4 fingers of 6 um, drawn as two pairs in an ABBA row
+xleft  tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++      ad=3.48 as=5.22 pd=1.16 ps=13.74
+xright tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++      ad=3.48 as=5.22 pd=1.16 ps=13.74
 
 .ends pair

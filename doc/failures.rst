@@ -171,3 +171,45 @@ the plan's budget of 139.5 MHz a band (the channel's 83.5 MHz, the largest
 band step and 16 MHz). Band 0 is the highest band, and the channel is
 covered at ss_cold only because it sits on that band. This stands in
 ``signoff/pending`` under band_span.
+
+7 Bit port shorted to vdd in the drawn core
+-------------------------------------------
+
+Seen in: ``signoff extract signoff/nattankvco_core.toml core`` on the first
+complete drawing, which stopped with "the ports b0 and vdd are shorted".
+
+Cause: each bit port was labelled on a metal2 run from the left edge to the
+bit line. That run crossed the metal2 that joins the bank pull-ups' sources
+and wells to the vdd rail.
+
+Fix: the ports b0, b1 and b2 are labelled on the bit lines themselves,
+between the left and right switches, and the runs to the edge were removed.
+
+8 Pull-ups left off vdd
+-----------------------
+
+Seen in: ``signoff extract signoff/nattankvco_core.toml core``, which reported
+that port vdd lacked 4 pfet_01v8 bodies and 4 sources, with the pull-ups of
+bits 1 and 2 left on nets of their own.
+
+Cause: the metal3 rails that carry vdd up both edges took their top from the
+last bit drawn, which is bit 0, the lowest one. The pull-ups of bits 1 and 2
+lie above it.
+
+Fix: the rails run up to the highest pull-up, which is the first one drawn.
+
+9 Snake resistors longer than drawn
+-----------------------------------
+
+Seen in: ``signoff extract signoff/nattankvco_core.toml core``, which reported
+xtank/xbiasp and xtank/xbiasn as L=2068.7 um in the layout against 2000 um in
+the schematic. The filter resistor read 150.5 um against 150 um.
+
+Cause: Magic's extracted length of a snake counts its heads and bends, so it
+is not the number of segments times the segment length. It lost 2.985 um
+over 6 segments of 25.585 um and gained 13.1 um over 80 segments of 25.695 um.
+
+Fix: ``snake_segment`` in ``layout/core.tcl`` sets the segment length from a
+fit to both cases (4.29 um lost at the heads, 0.217 um gained a segment). The
+gate-bias resistors now extract at 1999.9 um and the filter resistor at
+149.5 um.
