@@ -213,3 +213,23 @@ Fix: ``snake_segment`` in ``layout/core.tcl`` sets the segment length from a
 fit to both cases (4.29 um lost at the heads, 0.217 um gained a segment). The
 gate-bias resistors now extract at 1999.9 um and the filter resistor at
 149.5 um.
+
+10 Frequency low on the extracted core
+--------------------------------------
+
+Seen in: the osc deck at tt on the extracted core (section 6 of
+``doc/layout.rst``), which gave 2363.1 MHz at band 4 and Vctrl 0.9 V against
+2461.9 MHz on the schematic. The row function_typical needs 2400 to
+2483.5 MHz.
+
+Cause: the drawn core adds about 225 fF of wiring to each tank node where
+the schematic estimated 25 fF. About 50 fF of it lies across the fixed MIM
+and about 108 fF across each coupling MIM, where Magic counts metal4 over
+metal3 inside the capacitor. The varactor gates gain about 66 fF to vctrl,
+vss and vdd, which raises the varactor branch's minimum.
+
+Fix: not made yet. The tank must be retuned on the extracted core (about
+116 fF less differential capacitance brings band 4 back to 2462 MHz).
+Writing the coupling MIMs with their tank node first would put their bottom
+plates, and the plate's substrate load, on the tank node instead of the
+varactor gate.

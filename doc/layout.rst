@@ -166,20 +166,49 @@ Total                                        134514
 =================
 
 Each extracted finger is a BSIM4 instance of its own, so the extracted core
-holds 354 transistors where the schematic core holds 17. The table below
-gives the CPU time of single runs at tt on one thread, with ``--samples 0``
-for the osc bench.
+holds 354 transistors where the schematic core holds 18. The table below
+gives the CPU time of single runs at tt on one thread.
 
-==============  ==========  ==========  ======  =====================================================================
-Bench           Schematic   Extracted   Budget  Command
-==============  ==========  ==========  ======  =====================================================================
-core            0.47 min    3.8 min     1 min   ``signoff sim signoff/nattankvco_core.toml core --corner tt``
-osc             3.7 min     OSC_EXT     3 min   ``signoff sim signoff/nattankvco.toml osc --corner tt --samples 0``
-==============  ==========  ==========  ======  =====================================================================
+=====  =========  =========  ======  ==========================================================================
+Bench  Schematic  Extracted  Budget  Command
+=====  =========  =========  ======  ==========================================================================
+core   0.47 min   3.8 min    1 min   ``signoff sim signoff/nattankvco_core.toml core --corner tt``
+osc    3.7 min    29.0 min   3 min   ``signoff sim signoff/nattankvco.toml osc --corner tt --samples 0``
+=====  =========  =========  ======  ==========================================================================
 
-The schematic figures add ``--schematic`` to the same commands. The
-extracted core runs about eight times slower than the schematic, so finger
-count alone cannot meet the budgets. The bins of the kit's models end at
-7 um a finger, and the tail alone then needs at least 129 fingers. Merging the
-parallel fingers of each device in the extracted netlist (signoff's
-``extracted`` key) would bring the core back to about 30 transistors.
+The schematic figures add ``--schematic`` to the same commands. The osc deck
+names the varactor gates as ``xsettled.xdut.xcore.xtank.gatep``, a path that
+signoff does not rewrite for the extracted netlist, so ngspice stops with an
+``.ic`` syntax error. The extracted figure comes from a copy of the deck with
+the gates named ``xcore.xtank_gatep``. Under signoff it ran into the
+30-minute time-out, so the deck signoff had written was run by ngspice alone
+(1742 s of CPU) and measured with ``python3 -m measure.oscillation``.
+
+The extracted core runs about eight times slower than the schematic, so
+finger count alone cannot meet the budgets. The bins of the kit's models end
+at 7 um a finger, and the tail alone then needs at least 129 fingers. Merging
+the parallel fingers of each device in the extracted netlist (signoff's
+``extracted`` key) would bring the core back to about 20 transistors.
+
+7 Extracted capacitance
+=======================
+
+The extracted tank nodes carry about 225 fF of wiring each, where the
+schematic estimated 25 fF. The largest parts are listed below, from
+``build/extracted/core.spice``.
+
+=================================  ========  ==============================================
+Between                            fF        Source
+=================================  ========  ==============================================
+tankp and gatep (tankn and gaten)  108.5     metal4 over metal3 inside the coupling MIM
+tankp and tankn                    50.2      the same inside the fixed MIM, and the pair
+tank node and vss                  22 to 31  trunks, pair buses and bank straps
+gatep and vctrl, vss, vdd          66        varactor bars, coupling MIM plate, well straps
+bank plate and vss                 13 to 24  bottom plates and switch drains
+=================================  ========  ==============================================
+
+Magic's rules count 84 aF/um2 of metal4 over metal3 under every MIM, about
+4.2 % of the MIM's own 2 fF/um2, although the MIM plate lies between them.
+With these loads the osc run above gave 2363.1 MHz, 1.2831 V, t90 49.3 ns
+and 10.72 mW at tt, against 2461.9 MHz, 1.3191 V, 50.3 ns and 10.59 mW on
+the schematic.
