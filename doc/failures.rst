@@ -229,7 +229,7 @@ metal3 inside the capacitor. The varactor gates gain about 66 fF to vctrl,
 vss and vdd, which raises the varactor branch's minimum.
 
 Fix: not made yet. The tank must be retuned on the extracted core (about
-116 fF less differential capacitance brings band 4 back to 2462 MHz).
+110 fF less differential capacitance brings band 4 back to 2462 MHz).
 Writing the coupling MIMs with their tank node first would put their bottom
 plates, and the plate's substrate load, on the tank node instead of the
 varactor gate.
