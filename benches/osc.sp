@@ -10,40 +10,38 @@ osc bench: start-up and steady oscillation at band 4 and vctrl 0.9 V
 .param band=4 tune=0.9
 
 * ------------------------------------------------------------------------------
-* Two copies
+* Oscillator
 * ------------------------------------------------------------------------------
 
-* The start-up copy leaves power-down at 20 ns. The settled copy runs from its
-* own operating point, so its tail gate is settled and its wake pulse is over,
-* and it gives the final amplitude that the start-up is measured against.
-vsupplystart   supplystart   0 {vdd}
-vsupplysettled supplysettled 0 {vdd}
-vpdstart   pdstart   0 pwl(0 {vdd} 19.95n {vdd} 20.05n 0)
-vpdsettled pdsettled 0 0
-xstart   supplystart   pdstart   harness
-xsettled supplysettled pdsettled harness
+* One copy runs both transients, so a mismatch sample is compared with
+* itself. With pdhigh at 0 the copy runs from its own operating point (the
+* settled run); with pdhigh at vdd it leaves power-down at 20 ns (the start-up
+* run).
+.param pdhigh=0
+vsupply supply 0 {vdd}
+vpd     pdsource 0 pwl(0 {pdhigh} 19.95n {pdhigh} 20.05n 0)
+xvco    supply pdsource harness
 
 * ------------------------------------------------------------------------------
 * Seeded tank noise
 * ------------------------------------------------------------------------------
 
-* Each tank gets a differential Gaussian current, 5 ps steps, whose rms is set
-* from the settled copy's .noise density at 2.44 GHz before the transient.
+* A differential Gaussian current, 5 ps steps, whose rms is set from the
+* running operating point's .noise density at 2.44 GHz.
 .param noiserms=0 gateleft=0.2 gateright=0.2
-inoisestart   xstart.xdut.tankp   xstart.xdut.tankn   dc 0 trrandom(2 5p 0 {noiserms})
-inoisesettled xsettled.xdut.tankp xsettled.xdut.tankn dc 0 trrandom(2 5p 0 {noiserms})
-iprobe        xsettled.xdut.tankp xsettled.xdut.tankn dc 0 ac 1
+inoise xvco.xdut.tankp xvco.xdut.tankn dc 0 trrandom(2 5p 0 {noiserms})
+iprobe xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 
-* The varactor gates sit behind 2 MOhm, so the settled copy's gates start
-* where their cycle mean equals vvar instead of waiting microseconds.
-.ic v(xsettled.xdut.xcore.xtank.gatep)={gateleft}
-.ic v(xsettled.xdut.xcore.xtank.gaten)={gateright}
+* The varactor gates sit behind 2 MOhm. The settled run starts them where
+* their cycle mean equals vvar, and the start-up run at their power-down level.
+.ic v(xvco.xdut.xcore.xtank.gatep)={gateleft}
+.ic v(xvco.xdut.xcore.xtank.gaten)={gateright}
 
 .control
 set num_threads=1
 
 * noise density at the tank
-noise v(xsettled.xdut.tankp, xsettled.xdut.tankn) iprobe lin 1 2.44e9 2.44e9
+noise v(xvco.xdut.tankp, xvco.xdut.tankn) iprobe lin 1 2.44e9 2.44e9
 setplot noise1
 let density = inoise_spectrum
 let rms = density / sqrt(2 * 5e-12)
@@ -54,51 +52,103 @@ if density <= 0
 end
 alterparam noiserms = $&rms
 
-* gate start from vvar
+* running bias
 op
-let vvar = v(xsettled.xdut.vvar)
+let vvar = v(xvco.xdut.vvar)
+let volts = v(supply)
 set vvar = $&vvar
-alterparam gateleft = $vvar
-alterparam gateright = $vvar
-reset
-
-* trial run for the gates' shift
-save v(xsettled.xdut.xcore.xtank.gatep) v(xsettled.xdut.xcore.xtank.gaten)
-tran 2p 100n
-meas tran meanleft avg v(xsettled.xdut.xcore.xtank.gatep) from=60n to=100n
-meas tran meanright avg v(xsettled.xdut.xcore.xtank.gaten) from=60n to=100n
-let startleft = 2 * $vvar - meanleft
-let startright = 2 * $vvar - meanright
-alterparam gateleft = $&startleft
-alterparam gateright = $&startright
-reset
+set volts = $&volts
 destroy all
 
-* main run
-save v(xstart.xdut.tankp) v(xstart.xdut.tankn) v(xsettled.xdut.tankp) v(xsettled.xdut.tankn)
-+    v(xsettled.outp) v(xsettled.outn) i(vsupplysettled) v(supplysettled)
-+    v(xsettled.xdut.xcore.xtank.gatep) v(xsettled.xdut.xcore.xtank.gaten)
-tran 2p 620n
-let startup = v(xstart.xdut.tankp) - v(xstart.xdut.tankn)
-let settled = v(xsettled.xdut.tankp) - v(xsettled.xdut.tankn)
-let outp = v(xsettled.outp)
-let outn = v(xsettled.outn)
+* Two trials, each mean taken over whole cycles after the growth: the first
+* with the gates at vvar, the second shifted by the first's error. A secant
+* through both then gives the settled run's start.
+save v(xvco.xdut.tankp) v(xvco.xdut.tankn)
++    v(xvco.xdut.xcore.xtank.gatep) v(xvco.xdut.xcore.xtank.gaten)
+set startleft = $vvar
+set startright = $vvar
+foreach trial 0 1
+  alterparam gateleft = $startleft
+  alterparam gateright = $startright
+  reset
+  tran 2p 40n
+  let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
+  meas tran first when tank=0 rise=1 td=24n
+  meas tran last when tank=0 rise=30 td=24n
+  meas tran meanleft avg v(xvco.xdut.xcore.xtank.gatep) from=$&first to=$&last
+  meas tran meanright avg v(xvco.xdut.xcore.xtank.gaten) from=$&first to=$&last
+  if $trial = 0
+    set firstleft = $&meanleft
+    set firstright = $&meanright
+    let nextleft = 2 * $vvar - meanleft
+    let nextright = 2 * $vvar - meanright
+  else
+    let slopeleft = (meanleft - $firstleft) / ($startleft - $vvar)
+    let sloperight = (meanright - $firstright) / ($startright - $vvar)
+    let nextleft = $startleft - (meanleft - $vvar) / slopeleft
+    let nextright = $startright - (meanright - $vvar) / sloperight
+  end
+  set startleft = $&nextleft
+  set startright = $&nextright
+  destroy all
+end
+
+* ------------------------------------------------------------------------------
+* Settled run
+* ------------------------------------------------------------------------------
+
+alterparam gateleft = $startleft
+alterparam gateright = $startright
+reset
+save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.outp) v(xvco.outn)
++    i(vsupply) v(xvco.xdut.xcore.xtank.gatep) v(xvco.xdut.xcore.xtank.gaten)
+tran 2p 240n
+let settled = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
+let outp = v(xvco.outp)
+let outn = v(xvco.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat startup settled outp outn
+wrdata settled.dat settled outp outn
 
-* gate check and supply power
-meas tran gateleft avg v(xsettled.xdut.xcore.xtank.gatep) from=520n to=620n
-meas tran gateright avg v(xsettled.xdut.xcore.xtank.gaten) from=520n to=620n
-meas tran supply avg i(vsupplysettled) from=520n to=620n
+* gate check and supply power over the last 100 ns, in whole cycles
+meas tran first when settled=0 rise=1 td=140n
+meas tran last when settled=0 rise=200 td=140n
+meas tran gateleft avg v(xvco.xdut.xcore.xtank.gatep) from=$&first to=$&last
+meas tran gateright avg v(xvco.xdut.xcore.xtank.gaten) from=$&first to=$&last
+meas tran supply avg i(vsupply) from=$&first to=$&last
 let offsetleft = 1000 * abs(gateleft - $vvar)
 let offsetright = 1000 * abs(gateright - $vvar)
 let gate_offset = offsetleft
 if offsetright > offsetleft
   let gate_offset = offsetright
 end
-let power = -1000 * supply * v(supplysettled)[0]
+let power = -1000 * supply * $volts
 echo "gate_offset_mv = $&gate_offset"
 echo "power_mw = $&power"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Start-up run
+* ------------------------------------------------------------------------------
+
+* gates at their power-down level
+alterparam pdhigh = $volts
+reset
+op
+let downleft = v(xvco.xdut.xcore.xtank.gatep)
+let downright = v(xvco.xdut.xcore.xtank.gaten)
+set downleft = $&downleft
+set downright = $&downright
+destroy all
+alterparam gateleft = $downleft
+alterparam gateright = $downright
+reset
+
+save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.xdut.wake) v(supply)
+tran 2p 620n
+let startup = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
+let wake = v(xvco.xdut.wake)
+let supply = v(supply)
+wrdata startup.dat startup wake supply
 .endc
 .end

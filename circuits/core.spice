@@ -6,7 +6,7 @@
 
 xpair tankp tankn vss pair
 xtail vdd vss vbp vboost wake tap tail
-xtank tankp tankn vctrl vvar b0 b1 b2 vdd vss tank
+xtank tankp tankn vctrl vvar wake b0 b1 b2 vdd vss tank
 
 * ------------------------------------------------------------------------------
 * Estimated wires

@@ -2,7 +2,7 @@
 * tank.spice   varactors, band bank and fixed tank capacitance
 * ------------------------------------------------------------------------------
 
-.subckt tank tankp tankn vctrl vvar b0 b1 b2 vdd vss
+.subckt tank tankp tankn vctrl vvar wake b0 b1 b2 vdd vss
 
 * ------------------------------------------------------------------------------
 * Varactors
@@ -26,6 +26,26 @@ xcoupn  tankn gaten sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * gate bias, 2 MOhm for a 7 us settling and low noise
 xbiasp  vvar gatep vss sky130_fd_pr__res_high_po_0p35 l=2000
 xbiasn  vvar gaten vss sky130_fd_pr__res_high_po_0p35 l=2000
+
+* ------------------------------------------------------------------------------
+* Gate reset
+* ------------------------------------------------------------------------------
+
+* At enable the tank's common mode rises from vss and lifts both gates, which
+* would then take microseconds to return through the bias resistors. While wake
+* is high each gate is tied to vvar through 2 kOhm and a switch. The resistor
+* sits on the gate side, so the switch sees little of the swing and its
+* conductance, which changes with the gate's voltage, does not move the gate's
+* mean. 2 kOhm brings the gates within a few mV of vvar by the end of the pulse
+* and costs the tank about 10 % of its amplitude meanwhile. The switch is small
+* because the gate swings below vss, where the switch, off while running,
+* conducts weakly each cycle.
+xresetp   vvar    wake  resetp vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1
++         ad=0.87 as=0.87 pd=6.58 ps=6.58
+xresetn   vvar    wake  resetn vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1
++         ad=0.87 as=0.87 pd=6.58 ps=6.58
+xseriesp  gatep   resetp vss sky130_fd_pr__res_high_po_0p35 l=2.1
+xseriesn  gaten   resetn vss sky130_fd_pr__res_high_po_0p35 l=2.1
 
 * ------------------------------------------------------------------------------
 * Band bank

@@ -171,3 +171,65 @@ the plan's budget of 139.5 MHz a band (the channel's 83.5 MHz, the largest
 band step and 16 MHz). Band 0 is the highest band, and the channel is
 covered at ss_cold only because it sits on that band. This stands in
 ``signoff/pending`` under band_span.
+
+7 Start-up run away from the settled run
+----------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml osc --corner tt --samples 0``,
+once the bench ran both transients on one copy of the oscillator and printed
+wake_error_pct and wake_freq_error_pct (design review findings V2 and D3).
+The start-up run sat 2.7 % below the settled run in amplitude and 0.547 %
+above it in frequency from 100 ns after enable to the end of the run.
+
+Cause: two separate errors. At enable the tank's common mode rises from about
+0.15 V to 0.9 V and lifts the AC-coupled varactor gates by about 0.6 V, which
+then return to vvar through 2 MOhm in microseconds. Separately, the boost
+diode landed 5.6 mV (tt), 15.4 mV (ss_cold) and -2.8 mV (ff_hot) away from
+vbp, and the tail filter then carries that error for microseconds. An
+operating point with wake held high showed why: the vbn copy carried 1.2 %
+(tt) to 3.5 % (ss_cold) less than the reference, and the boost sink, whose
+drain sits near vbp while the vbn diode's sits at its own gate, another
+2.8 % to 8.6 % less.
+
+The attempts were these, in scratch transients of the start-up alone:
+
+1. An nfet switch of width 0.5 from each gate to vvar while wake is high. The
+   gates' charge pulled vvar, a 17 kOhm source, up to 0.67 V, and the gates
+   ended 0.34 V above vvar, with the frequency error unchanged.
+2. The same switch with vvar held by an ideal source, in series with 1 kOhm
+   or 5 kOhm. At 1 kOhm the switch loaded the tank so much that the swing
+   grew after the pulse, and the falling common mode left the gates 60 mV
+   below vvar. At 5 kOhm the gates landed within 10 mV at tt only because the
+   late growth happened to cancel an unsettled 60 mV.
+3. A copy of the vvar leg at 40 and then 80 times its current, joined to vvar
+   while wake is high, with the switch on the gate side of the resistor. Once
+   the swing was full, the gates crept up to 35 mV (tt) and 80 mV (ss_cold)
+   above vvar, because the switch conducts far better when the gate swings
+   below vss than when it swings up. A low-threshold pfet in parallel cut this
+   only to 51 mV at ss_cold.
+4. The copy's current and resistor legs switched separately. The current leg
+   opened first and pulled vvar to 0.03 V as the pulse ended, which kicked
+   the gates by 12 mV.
+5. For the boost, a sink reference of its own with 2 um and 4 um lengths
+   changed nothing, since the pfet copy's error remained. A trim amplifier
+   with ordinary pfets starved its tail, because its inputs sit 0.28 to
+   0.85 V above vss and the pfets need about 1.1 V. With 2 pF of compensation
+   it slewed too slowly and left the tail gate 12 to 19 mV off.
+6. A wake pulse lengthened by 8 % to give the gates more time. At ss_cold with
+   high resistors it reached 76.8 ns against the 80 ns budget, so it was
+   reverted.
+
+Fix: each gate is tied to vvar through 2 kOhm and an nfet of width 3, with
+the resistor on the gate side, so the switch sees little of the swing. While
+wake is high an 80 times copy of the vvar leg, mirrored from vboost, holds
+vvar through a single switch. The boost keeps a fixed sink at 95 % of ten
+times the vbn diode, and a trim amplifier with a low-threshold pfet pair in
+its own well and 0.5 pF of compensation drives a second sink until vboost
+equals vbp. The operating point with wake held high then gives vboost -0.5 mV
+(tt), +1.8 mV (ss_cold) and -2.1 mV (ff_hot) from vbp, and opening the bypass
+moves the tail gate about 1 mV more. Results stand in the table of section 8.
+
+The reset switch is off while running, but the gate swings to about -0.4 V,
+where the nfet conducts a little each cycle. That current, through the
+2 MOhm bias resistor, moves the gates' mean over microseconds, which no
+transient of the benches reaches. Section 8 gives its size.

@@ -8,10 +8,14 @@ import sys
 
 import numpy as np
 
+from measure import wake
 from measure.startup import StartupError, t90
+from measure.wake import WakeError
 from measure.waveform import WaveformError, crossings, cycle_peaks, read_columns
 
-MIN_CYCLES = 3
+MIN_CYCLES     = 3
+AMPLITUDE_FROM = 100e-9    # s after enable, start-up amplitude against settled
+FREQUENCY_FROM = 200e-9    # s after enable, start-up frequency against settled
 
 
 # ------------------------------------------------------------------------------
@@ -97,24 +101,47 @@ def imbalance(time, outp, outn, start=None, stop=None):
 # ------------------------------------------------------------------------------
 
 def summarize(directory, enable, window=100e-9):
-    """Figures of DIR/osc.dat as (lines, startup failure or None)."""
-    path = os.path.join(directory, "osc.dat")
-    time, startup, settled, outp, outn = read_columns(
-        path, ["time", "startup", "settled", "outp", "outn"])
-    start = time[-1] - window
+    """Figures of DIR/settled.dat and DIR/startup.dat as (lines, failures).
 
+    Frequency, amplitude and symmetry come from the last window of the settled
+    run. The start-up run gives t90 and its distance from the settled run, and
+    each figure that it cannot give is left out with its reason in failures.
+    """
+    settled_time, settled, outp, outn = read_columns(
+        os.path.join(directory, "settled.dat"), ["time", "settled", "outp", "outn"])
+    time, startup, wake_line, supply = read_columns(
+        os.path.join(directory, "startup.dat"), ["time", "startup", "wake", "supply"])
+    start = settled_time[-1] - window
+
+    settled_frequency = frequency(settled_time, settled, start)
+    settled_amplitude = amplitude(settled_time, settled, start)
     lines = [
-        f"freq_mhz = {frequency(time, settled, start) / 1e6:.3f}",
-        f"vpk_v = {amplitude(time, settled, start):.4f}",
-        f"duty_error_pct = {duty_error(time, outp, outn, start):.3f}",
-        f"imbalance_pct = {imbalance(time, outp, outn, start):.3f}",
+        f"freq_mhz = {settled_frequency / 1e6:.3f}",
+        f"vpk_v = {settled_amplitude:.4f}",
+        f"duty_error_pct = {duty_error(settled_time, outp, outn, start):.3f}",
+        f"imbalance_pct = {imbalance(settled_time, outp, outn, start):.3f}",
     ]
-    try:
-        lines.append(f"t90_ns = {t90(time, startup, enable, settled) * 1e9:.2f}")
-    except StartupError as error:
-        reason = str(error).replace("=", " ")
-        return lines, reason
-    return lines, None
+    failures = []
+    checks = [
+        ("t90_ns", 1e9, 2,
+         lambda: t90(time, startup, enable, settled, settled_time)),
+        ("wake_error_pct", 1, 3,
+         lambda: abs(wake.amplitude_error(time, startup, settled_amplitude,
+                                          enable + AMPLITUDE_FROM))),
+        ("wake_freq_error_pct", 1, 4,
+         lambda: abs(wake.frequency_error(time, startup, settled_frequency,
+                                          enable + FREQUENCY_FROM))),
+        ("wake_pulse_ns", 1e9, 2,
+         lambda: wake.pulse_width(time, wake_line, float(supply[0]))),
+    ]
+    for name, scale, digits, figure in checks:
+        try:
+            value = figure()
+        except (StartupError, WakeError) as error:
+            failures.append(f"{name} failed: {str(error).replace('=', ' ')}")
+            continue
+        lines.append(f"{name} = {value * scale:.{digits}f}")
+    return lines, failures
 
 
 def main(argv=None):
@@ -125,15 +152,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        lines, failure = summarize(arguments.directory, arguments.enable_ns * 1e-9,
-                                   arguments.window_ns * 1e-9)
+        lines, failures = summarize(arguments.directory, arguments.enable_ns * 1e-9,
+                                    arguments.window_ns * 1e-9)
     except (WaveformError, ValueError) as error:
         print(f"oscillation: {error}", file=sys.stderr)
         return 1
 
-    print("\n".join(lines))
-    if failure is not None:
-        print(f"startup failed: {failure}")
+    print("\n".join(lines + failures))
     return 0
 
 

@@ -96,15 +96,28 @@ def test_too_few_cycles_fail():
 # Command line
 # ------------------------------------------------------------------------------
 
-def write_bench(directory, start_middle=80e-9, columns=("time", "startup", "settled", "outp", "outn")):
-    time = np.arange(0, END, STEP)
-    carrier = np.sin(2 * math.pi * FREQ * time)
-    envelope = np.where(time < ENABLE, 0.0, 1.1 / (1 + np.exp(-(time - start_middle) / 8e-9)))
+def write_bench(directory, start_middle=80e-9, settled_columns=("time", "settled", "outp", "outn"),
+                startup_columns=("time", "startup", "wake", "supply"), startup_scale=1.0,
+                startup_frequency=FREQ):
+    """The two files of the osc bench: a settled run of 260 ns and a start-up run."""
+    time = np.arange(0, 260e-9, STEP)
     outp, outn = buffer(time, duty=0.52, swing_p=0.42, swing_n=0.40)
-    table = {"time": time, "startup": envelope * carrier, "settled": 1.1 * carrier,
+    table = {"time": time, "settled": 1.1 * np.sin(2 * math.pi * FREQ * time),
              "outp": outp, "outn": outn}
-    data = np.column_stack([table[name] for name in columns])
-    np.savetxt(directory / "osc.dat", data, fmt="%.8e", header=" ".join(columns), comments=" ")
+    data = np.column_stack([table[name] for name in settled_columns])
+    np.savetxt(directory / "settled.dat", data, fmt="%.8e", header=" ".join(settled_columns),
+               comments=" ")
+
+    time = np.arange(0, END, STEP)
+    carrier = np.sin(2 * math.pi * startup_frequency * time)
+    envelope = np.where(time < ENABLE, 0.0,
+                        1.1 * startup_scale / (1 + np.exp(-(time - start_middle) / 8e-9)))
+    wake = np.where((time > ENABLE) & (time < ENABLE + 65e-9), 1.8, 0.0)
+    table = {"time": time, "startup": envelope * carrier, "wake": wake,
+             "supply": np.full_like(time, 1.8)}
+    data = np.column_stack([table[name] for name in startup_columns])
+    np.savetxt(directory / "startup.dat", data, fmt="%.8e", header=" ".join(startup_columns),
+               comments=" ")
 
 
 def run(directory, *extra):
@@ -127,6 +140,24 @@ def test_cli_prints_every_figure(tmp_path):
     assert values["duty_error_pct"] == pytest.approx(2.0, abs=0.05)
     assert values["imbalance_pct"] == pytest.approx(0.02 / 0.41 * 100, rel=0.01)
     assert values["t90_ns"] == pytest.approx(80 + 8 * math.log(9) - 20, abs=0.5)
+    # the logistic envelope's first window, 120 to 140 ns, averages 0.247 % low
+    assert values["wake_error_pct"] == pytest.approx(0.247, abs=0.01)
+    assert values["wake_freq_error_pct"] < 0.002
+    assert values["wake_pulse_ns"] == pytest.approx(65, abs=0.1)
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_cli_wake_error_either_side(tmp_path, scale):
+    write_bench(tmp_path, start_middle=50e-9, startup_scale=scale)
+    values = figures(run(tmp_path, "--enable-ns", "20").stdout)
+    assert values["wake_error_pct"] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("ratio", [0.998, 1.002])
+def test_cli_wake_frequency_error_either_side(tmp_path, ratio):
+    write_bench(tmp_path, start_middle=50e-9, startup_frequency=ratio * FREQ)
+    values = figures(run(tmp_path, "--enable-ns", "20").stdout)
+    assert values["wake_freq_error_pct"] == pytest.approx(0.2, abs=0.005)
 
 
 def test_cli_reports_failed_startup(tmp_path):
@@ -134,10 +165,24 @@ def test_cli_reports_failed_startup(tmp_path):
     write_bench(tmp_path, start_middle=650e-9)
     result = run(tmp_path, "--enable-ns", "20")
     assert result.returncode == 0, result.stderr
-    assert "t90_ns" not in result.stdout
-    assert "freq_mhz" in figures(result.stdout)
-    failure = [line for line in result.stdout.splitlines() if line.startswith("startup failed:")]
+    values = figures(result.stdout)
+    assert "t90_ns" not in values
+    assert "freq_mhz" in values
+    assert values["wake_error_pct"] > 99
+    failure = [line for line in result.stdout.splitlines() if line.startswith("t90_ns failed:")]
     assert len(failure) == 1 and "=" not in failure[0]
+
+
+def test_cli_reports_a_missing_pulse(tmp_path):
+    write_bench(tmp_path, startup_columns=("time", "startup", "supply", "wake"))
+    path = tmp_path / "startup.dat"
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 3] = 0.0
+    np.savetxt(path, table, fmt="%.8e", header="time startup supply wake", comments=" ")
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode == 0, result.stderr
+    assert "wake_pulse_ns" not in figures(result.stdout)
+    assert any(line.startswith("wake_pulse_ns failed:") for line in result.stdout.splitlines())
 
 
 def test_cli_missing_file_fails(tmp_path):
@@ -145,8 +190,26 @@ def test_cli_missing_file_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_cli_missing_startup_file_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "startup.dat").unlink()
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "startup.dat" in result.stderr
+
+
 def test_cli_missing_column_fails(tmp_path):
-    write_bench(tmp_path, columns=("time", "startup", "settled", "outp"))
+    write_bench(tmp_path, settled_columns=("time", "settled", "outp"))
     result = run(tmp_path, "--enable-ns", "20")
     assert result.returncode != 0
     assert "outn" in result.stderr
+
+
+def test_cli_garbled_startup_fails(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
