@@ -233,3 +233,35 @@ The reset switch is off while running, but the gate swings to about -0.4 V,
 where the nfet conducts a little each cycle. That current, through the
 2 MOhm bias resistor, moves the gates' mean over microseconds, which no
 transient of the benches reaches. Section 8 gives its size.
+
+8 Wake-up results and open points
+---------------------------------
+
+The table below gives the osc bench on the schematic with the fix of
+section 7, from ``signoff sim signoff/nattankvco.toml osc --corner CORNER
+--samples 0`` and, for the mismatch line, ``signoff sim
+signoff/nattankvco.toml osc --corner tt`` with its 10 samples.
+
+==============  =======  ============  ============  ======  ========  =========
+Corner          t90 ns   Amplitude %   Frequency %   Vpk V   MHz       Pulse ns
+==============  =======  ============  ============  ======  ========  =========
+tt              51.38    0.845         0.0061        1.3169  2450.91   60.46
+ss_cold         55.59    0.707         0.0133        1.3270  2335.90   71.51
+ff_hot          49.32    1.847         0.0395        1.4132  2575.66   59.17
+tt, 10 samples  42.9-48  0.41-2.09     0.0049-0.103  1.298+  2449-2452 60.0-61.0
+==============  =======  ============  ============  ======  ========  =========
+
+The frequency distance misses 0.1 % in two of the ten samples at tt (0.1029 %
+and 0.1004 %, a third reads 0.0996 %), so the row wake_frequency_mismatch is
+not met. It does not follow the amplitude distance, so the tail is not its
+cause. The gates still settle with a time constant of about 10 ns at the end
+of the pulse, and a nominal run with a coarser noise source, which grew about
+10 ns earlier, read 0.105 %. The landing therefore depends on when the swing
+stops growing within the pulse.
+
+A sine-driven test of the reset nfet (width 2, gate at vss, one terminal at
+vvar and the other swinging 0.6 V about it) drew an average of 5 nA at tt,
+0.8 nA at ss_cold and 72 nA at ff_hot, mostly through the channel where the
+terminal goes below vss. Through the 2 MOhm bias resistor that moves the gates'
+mean by 10 mV, 1.6 mV and, at ff_hot, far more than the frequency budget
+allows, over microseconds that no bench simulates. This is open.
