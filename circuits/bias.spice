@@ -45,11 +45,13 @@ xvbn_pd vbn  pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   
 * Varactor gate bias (vvar)
 * ------------------------------------------------------------------------------
 
-* about 12 uA into 17 kOhm gives 0.21 V at tt: the gate swings up to
-* 0.7 V at ss_cold, so at vctrl 1.5 its peak Vgs stays under 1.98 V; with the
-* varactor well on vdd the gate cannot accumulate, so vvar has no lower bound
+* About 12 uA into 9 kOhm gives 0.12 V at tt. The coupling divider holds the
+* gate swing at vctrl 1.5 V to about 0.45 V on the cold crossings, so the peak
+* Vgs stays near 1.84 V. A lower vvar moves the C-V curve down and pulls band 4
+* at 0.9 V under 2420 MHz at tt. The varactor well is on vdd, so the gate
+* cannot accumulate at any vvar.
 xvar_p  vvar vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=18
+xvar_r  vvar vss  vss     sky130_fd_pr__res_high_po_0p35 l=9.6
 * pull-down, no load current
 xvar_pd vvar pdi  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  as=0.29   ad=0.29   ps=2.58   pd=2.58
 

@@ -9,21 +9,30 @@
 * ------------------------------------------------------------------------------
 
 * Source and drain sit on vctrl and the n-well on vdd, so the device never
-* accumulates and its C-V curve rises with vctrl at every corner (with the well
-* on vctrl, the cold tank's 0.8 V swing folded it). The gate is AC-coupled to
-* the tank and held at vvar.
-* 44 fingers of 5 x 0.35 um give about 140 to 460 fF in series with the
-* coupling, 103 to 129 MHz of span a band at tt with Kvco under 200 MHz/V
-xvarp   vctrl gatep vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
-+       ad=31.9 as=33.35 pd=12.76 ps=23.34
-xvarn   vctrl gaten vctrl vdd sky130_fd_pr__pfet_01v8 w=220 l=0.35 nf=44
-+       ad=31.9 as=33.35 pd=12.76 ps=23.34
+* accumulates and its C-V curve rises with vctrl at every corner. Each gate is
+* AC-coupled to the tank and held at vvar.
+* Each side pairs a low-threshold device with a standard one on the same gate.
+* Their transitions lie about 0.45 V apart, so the sum rises over the whole
+* Vctrl window at every corner, where one flavour alone has a flat end at
+* ss_cold or ff_hot.
+* 6 fingers of 50 x 0.35 um each, 1.7 pF of gate a side, for spans of 175 to
+* 235 MHz with Kvco under 300 MHz/V
+xvarp   vctrl gatep vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=6
++       ad=43.5 as=58 pd=1.74 ps=102.32
+xvarhp  vctrl gatep vctrl vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=6
++       ad=43.5 as=58 pd=1.74 ps=102.32
+xvarn   vctrl gaten vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=6
++       ad=43.5 as=58 pd=1.74 ps=102.32
+xvarhn  vctrl gaten vctrl vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=6
++       ad=43.5 as=58 pd=1.74 ps=102.32
 
-* coupling, 2.5 pF so the varactor keeps most of its range
-xcoupp  tankp gatep sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcoupn  tankn gaten sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Coupling of 1.7 pF, about the varactors' inverted capacitance, so the gate
+* follows half the tank swing at vctrl 1.5 V. This divider holds the peak
+* Vgs under 1.98 V at the cold corners with low-resistance metal.
+xcoupp  tankp gatep sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xcoupn  tankn gaten sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 
-* gate bias, 2 MOhm for a 7 us settling and low noise
+* gate bias, 2 MOhm for low noise
 xbiasp  vvar gatep vss sky130_fd_pr__res_high_po_0p35 l=2000
 xbiasn  vvar gaten vss sky130_fd_pr__res_high_po_0p35 l=2000
 
@@ -31,50 +40,62 @@ xbiasn  vvar gaten vss sky130_fd_pr__res_high_po_0p35 l=2000
 * Band bank
 * ------------------------------------------------------------------------------
 
-* Each bit switches a MIM from each tank node to vss. An off bit's plate node
-* is held at vdd by a weak pfet, so the switch stays off through the swing.
+* Each bit switches unit MIMs of 5.55 um from each tank node to vss, one unit
+* for bit 0, two for bit 1 and four for bit 2, so the steps are binary. An
+* off bit's plate is held at vdd by a weak pfet, so the switch stays off
+* through the swing.
 
-* bit 0, 87 fF a side, switch Ron 15 Ohm for a Q above 50
-xlsbp   tankp lsbp sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-xlsbn   tankn lsbn sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-xswlsbp lsbp b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+       ad=2.32 as=3.48 pd=1.16 ps=9.74
-xswlsbn lsbn b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+       ad=2.32 as=3.48 pd=1.16 ps=9.74
-xuplsbp lsbp b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+* bit 0, 16 um of switch a unit, on-state Q about 21 at 2.44 GHz
+xc0p    tankp plate0p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc0n    tankn plate0n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xsw0p   plate0p b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
++       ad=4.64 as=4.64 pd=16.58 ps=16.58
+xsw0n   plate0n b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
++       ad=4.64 as=4.64 pd=16.58 ps=16.58
+xup0p   plate0p b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xuplsbn lsbn b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-
-* bit 1, twice bit 0
-xmidp   tankp midp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xmidn   tankn midn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xswmidp midp b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+       ad=4.64 as=5.80 pd=2.32 ps=10.90
-xswmidn midn b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+       ad=4.64 as=5.80 pd=2.32 ps=10.90
-xupmidp midp b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xupmidn midn b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+xup0n   plate0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
-* bit 2, four times bit 0
-xmsbp   tankp msbp sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xmsbn   tankn msbn sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswmsbp msbp b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
-+       ad=9.28 as=10.44 pd=4.64 ps=13.22
-xswmsbn msbn b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
-+       ad=9.28 as=10.44 pd=4.64 ps=13.22
-xupmsbp msbp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+* bit 1
+xc1ap   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc1bp   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc1an   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc1bn   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xsw1p   plate1p b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
++       ad=4.64 as=9.28 pd=0.58 ps=33.16
+xsw1n   plate1n b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
++       ad=4.64 as=9.28 pd=0.58 ps=33.16
+xup1p   plate1p b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xupmsbn msbn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+xup1n   plate1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+
+* bit 2
+xc2ap   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2bp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2cp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2dp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2an   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2bn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2cn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2dn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xsw2p   plate2p b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
++       ad=9.28 as=13.92 pd=1.16 ps=33.74
+xsw2n   plate2n b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
++       ad=9.28 as=13.92 pd=1.16 ps=33.74
+xup2p   plate2p b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xup2n   plate2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-* differential MIM that sets band 4 at 0.9 V into the channel
-xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=26
+* Differential MIM that places band 0 at 0.3 V above 2503.5 MHz at ss_cold
+* and band 7 at 1.5 V under 2380 MHz at ff_hot. It is the part that shrinks
+* to absorb the drawn core's wiring.
+xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=23.75
 
 .ends tank

@@ -171,3 +171,46 @@ the plan's budget of 139.5 MHz a band (the channel's 83.5 MHz, the largest
 band step and 16 MHz). Band 0 is the highest band, and the channel is
 covered at ss_cold only because it sits on that band. This stands in
 ``signoff/pending`` under band_span.
+
+7 Tank span, band edges and Kvco
+--------------------------------
+
+Seen in: scratch copies of the tuning bench (one transient a point, bands 0,
+4 and 7 at three or five Vctrl points) at tt, ss_cold and ff_hot, on the
+schematic, while the tank was resized for the span of 160 MHz a band, the
+band edges of design review finding D1 and Kvco of at most 300 MHz/V.
+
+Cause: the standard pfet's C-V transition sits near Vsg 1.1 V, so with vvar
+at 0.06 V and above its middle lies near Vctrl 1.2 V. Only about a quarter of
+a band's travel fell below Vctrl 0.9 V at tt, so band 4 at 0.9 V sat above
+2463.5 MHz whenever band 0 at 0.3 V reached 2503.5 MHz at ss_cold and band 7
+at 1.5 V stayed under 2380 MHz at ff_hot. A lower vvar cannot fix it, because
+at 0 V the peak Vgs on the cold crossing would reach about 1.99 V. The corners
+also move the curve by about 0.4 V in Vctrl between ss_cold and ff_hot, so a
+sharp transition leaves a flat end at one of them.
+
+The attempts were these (tt unless named):
+
+1. Standard pfets of 12 fingers of 48 um, 1.8 pF coupling, vvar 0.08 V. The
+   spans were 190 to 250 MHz, but band 0 moved 65 MHz over 0.3 to 0.9 V and
+   184 MHz over 0.9 to 1.5 V.
+2. Low-threshold pfets (pfet_01v8_lvt) alone, vvar 0.26 V. Band 4 at 0.9 V
+   was centred (2437.9 MHz), but Kvco reached 349 MHz/V (band 4, 0.9 to
+   1.2 V), band 0 at ss_cold moved only 8.7 MHz over 0.3 to 0.6 V, and band 0
+   at ff_hot moved 11.2 MHz over 1.2 to 1.5 V.
+3. Half low-threshold, half standard on one gate, 2 x 6 fingers of 53.5 um,
+   coupling 30 um, vvar 0.10 V. The ends rose at every corner, but over 0.9
+   to 1.2 V band 2 read 300 MHz/V and band 0 314 MHz/V.
+4. The same with fingers of 47 um and coupling 28 um. Kvco fell to 256
+   MHz/V, but band 7 at ss_cold spanned only 162.8 MHz and band 4 at 0.9 V
+   read 2423.4 MHz.
+5. Fingers of 50 um and coupling 28.8 um with vvar lowered to 0.087 V for
+   steeper ends. Band 4 at 0.9 V fell to 2419.9 MHz, under 2420 MHz.
+
+Fix: fingers of 50 um, coupling 28.8 um, unit bank MIMs of 5.55 um, a fixed
+MIM of 20 by 23.75 um, and vvar back at 0.12 V (the vvar resistor from
+17 kOhm to 9.1 kOhm). The figures of ``signoff sim signoff/nattankvco.toml
+tuning`` at each corner are in the tank document, section 3. Band 4 at 0.9 V
+at tt, band 0 at 0.3 V at ss_cold and band 7 at 1.5 V at ff_hot each keep 5 to
+10 MHz to their budgets, because the corners move the tank by about 5 % each
+way, mostly through the MIM's capacitance.

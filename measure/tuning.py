@@ -93,6 +93,23 @@ def _kvco(points):
     return max(slopes) if slopes else None
 
 
+def _span(points):
+    frequencies = [point.freq_mhz for point in points]
+    return max(frequencies) - min(frequencies)
+
+
+def _step(upper, lower):
+    """Largest frequency step between two adjacent bands at equal vctrl."""
+    return max(abs(high.freq_mhz - low.freq_mhz) for high, low in zip(upper, lower))
+
+
+def _at(points, band, vctrl):
+    for point in points:
+        if (point.band, point.vctrl) == (band, vctrl):
+            return point.freq_mhz
+    raise TuningError(f"band {band} vctrl {vctrl} missing")
+
+
 def _folds(points):
     steps = np.sign(np.diff([point.freq_mhz for point in points]))
     steps = steps[steps != 0]
@@ -100,7 +117,8 @@ def _folds(points):
 
 
 def summarize(points):
-    """Coverage, worst amplitude and swing, varactor stress, Kvco and folds.
+    """Coverage, spans and steps, band edges, worst amplitude and swing,
+    varactor stress, Kvco and folds.
 
     Raises if a varactor gate is more than 10 mV off vvar at any point,
     because that point has not settled and its frequency means little.
@@ -129,6 +147,11 @@ def summarize(points):
         "vgs_peak_max_v": max(point.vgs_peak_v for point in points),
         "fold_count": sum(folds.values()),
         "folds": folds,
+        "span_min_mhz": min(_span(bands[band][1]) for band in BANDS),
+        "step_max_mhz": max(_step(bands[band][1], bands[band + 1][1]) for band in BANDS[:-1]),
+        "band0_top_mhz": _at(points, 0, VCTRL[0]),
+        "band7_bottom_mhz": _at(points, 7, VCTRL[-1]),
+        "band4_mid_mhz": _at(points, 4, VCTRL[2]),
     }
 
 
@@ -154,6 +177,11 @@ def main(argv=None):
     print(f"swing_min_mvpp = {summary['swing_min_mvpp']:.1f}")
     print(f"vgs_peak_max_v = {summary['vgs_peak_max_v']:.4f}")
     print(f"fold_count = {summary['fold_count']}")
+    print(f"span_min_mhz = {summary['span_min_mhz']:.2f}")
+    print(f"step_max_mhz = {summary['step_max_mhz']:.2f}")
+    print(f"band0_top_mhz = {summary['band0_top_mhz']:.2f}")
+    print(f"band7_bottom_mhz = {summary['band7_bottom_mhz']:.2f}")
+    print(f"band4_mid_mhz = {summary['band4_mid_mhz']:.2f}")
     for band, count in summary["folds"].items():
         if count:
             print(f"band {band} folds {count} times over vctrl")

@@ -12,6 +12,7 @@ from measure.tuning import TuningError, read_points, summarize
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "tune_typical.log"
+SCHEMATIC = ROOT / "tests" / "cases" / "tune_tt_schematic.log"
 
 
 def typical():
@@ -39,6 +40,54 @@ def test_typical_summary():
     assert summary["swing_min_mvpp"] == pytest.approx(402.5)
     assert summary["kvco_mhz_per_v"] == pytest.approx(125.0)
     assert summary["vgs_peak_max_v"] == pytest.approx(1.93)
+    assert summary["fold_count"] == 0
+    assert summary["span_min_mhz"] == pytest.approx(150.0)
+    assert summary["step_max_mhz"] == pytest.approx(45.0)
+
+
+def test_band_edges_are_taken_at_their_own_points():
+    # band 0 rises to 2750 MHz and band 7 falls to 2285 MHz in this log, so
+    # an edge read as a band's extreme instead of its point shows here
+    summary = summarize(read_points(typical()))
+    assert summary["band0_top_mhz"] == pytest.approx(2600.0)
+    assert summary["band7_bottom_mhz"] == pytest.approx(2435.0)
+    assert summary["band4_mid_mhz"] == pytest.approx(2495.0)
+
+
+@pytest.mark.parametrize("narrow, wide", [(2, 6), (6, 2)])
+def test_least_span_either_band(narrow, wide):
+    text = typical()
+    lines = {line.split()[1] + " " + line.split()[2]: line.split()[3]
+             for line in text.splitlines() if line.startswith("point ")}
+    for band, cut in ((narrow, 30.0), (wide, 20.0)):
+        top = float(lines[f"{band} 1.5"]) - cut
+        text = replace(text, f"point {band} 1.5", f"point {band} 1.5 {top:.2f} 0.90 440.0 0.0 1.50")
+    assert summarize(read_points(text))["span_min_mhz"] == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("raise_band1, lower_band6, largest", [(15, 12, 60.0), (10, 20, 65.0)])
+def test_largest_step_either_pair(raise_band1, lower_band6, largest):
+    text = replace(typical(), "point 1 0.9", f"point 1 0.9 {2630 + raise_band1:.2f} 0.92 437.0 0.0 1.28")
+    text = replace(text, "point 6 1.2", f"point 6 1.2 {2442.5 - lower_band6:.2f} 0.95 454.0 0.0 1.58")
+    assert summarize(read_points(text))["step_max_mhz"] == pytest.approx(largest)
+
+
+def test_step_counts_a_band_that_crosses_its_neighbour():
+    # band 7 at 0.3 V put 70 MHz above band 6 is a step of 70 MHz, not -70
+    text = replace(typical(), "point 7 0.3", "point 7 0.3 2400.00 1.02 451.0 0.0 0.68")
+    assert summarize(read_points(text))["step_max_mhz"] == pytest.approx(70.0)
+
+
+def test_schematic_run_at_typical():
+    # the bench's own log at tt, where frequency falls with vctrl
+    summary = summarize(read_points(SCHEMATIC.read_text()))
+    assert summary["span_min_mhz"] == pytest.approx(194.14, abs=0.01)
+    assert summary["step_max_mhz"] == pytest.approx(29.22, abs=0.01)
+    assert summary["band0_top_mhz"] == pytest.approx(2635.37)
+    assert summary["band7_bottom_mhz"] == pytest.approx(2254.40)
+    assert summary["band4_mid_mhz"] == pytest.approx(2427.59)
+    assert summary["cover_band"] == 3
+    assert summary["kvco_mhz_per_v"] == pytest.approx(273.3, abs=0.1)
     assert summary["fold_count"] == 0
 
 
@@ -137,6 +186,13 @@ def test_duplicate_point_fails():
         read_points(typical() + "point 6 1.2 2442.50 0.95 440.0 1.0 1.50\n")
 
 
+@pytest.mark.parametrize("edge", ["point 0 0.3", "point 7 1.5", "point 4 0.9"])
+def test_missing_edge_point_fails(edge):
+    text = "\n".join(line for line in typical().splitlines() if not line.startswith(edge + " "))
+    with pytest.raises(TuningError, match="missing"):
+        summarize(read_points(text))
+
+
 def test_empty_log_fails():
     with pytest.raises(TuningError, match="40 tuning points missing"):
         read_points("")
@@ -156,10 +212,16 @@ def test_cli_figures():
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(values) == {"cover_margin_mhz", "cover_band", "vpk_min_v", "swing_min_mvpp",
-                           "kvco_mhz_per_v", "vgs_peak_max_v", "fold_count"}
+                           "kvco_mhz_per_v", "vgs_peak_max_v", "fold_count", "span_min_mhz",
+                           "step_max_mhz", "band0_top_mhz", "band7_bottom_mhz", "band4_mid_mhz"}
     assert float(values["cover_margin_mhz"]) == pytest.approx(25.0)
     assert values["cover_band"] == "5"
     assert float(values["kvco_mhz_per_v"]) == pytest.approx(125.0)
+    assert float(values["span_min_mhz"]) == pytest.approx(150.0)
+    assert float(values["step_max_mhz"]) == pytest.approx(45.0)
+    assert float(values["band0_top_mhz"]) == pytest.approx(2600.0)
+    assert float(values["band7_bottom_mhz"]) == pytest.approx(2435.0)
+    assert float(values["band4_mid_mhz"]) == pytest.approx(2495.0)
 
 
 def test_cli_bad_logs_fail(tmp_path):

@@ -1,0 +1,208 @@
+.. ------------------------------------------------------------------------------
+.. tank.rst   varactors, band bank and tuning figures
+.. ------------------------------------------------------------------------------
+
+===============
+NatTankVCO tank
+===============
+
+1 Design
+========
+
+The tank sets the oscillator's frequency with a 3-bit switched MIM bank and a
+pair of varactor branches, one on each tank node, over a fixed differential
+MIM. Each varactor branch is a coupling MIM from the tank node to a gate node,
+with two inversion-mode pfets on that gate: one low-threshold device
+(``pfet_01v8_lvt``) and one standard device (``pfet_01v8``). Both have source
+and drain on vctrl and the n-well on vdd, so neither can accumulate and the
+capacitance rises with vctrl at every corner. The gate is held at vvar through
+a 2 MOhm poly resistor.
+
+The two flavours' C-V transitions lie about 0.45 V apart in gate-source
+voltage. With one flavour alone the transition is about 0.6 V wide and the
+corners move it by about 0.4 V, so a band was flat at one end of the window at
+ss_cold or ff_hot. The sum of the two rises over the whole window at every
+corner, and its slope stays under the Kvco budget.
+
+The coupling MIM is about as large as the varactors' inverted capacitance,
+so at vctrl 1.5 V the gate follows about half the tank swing. This divider
+holds the peak Vgs (vctrl less the gate's low) under 1.98 V on the cold
+crossings with low-resistance metal, where the coil's Q and the swing are
+highest. At low vctrl the varactors are small and the gate follows most of
+the swing, which spreads the bottom of the curve.
+
+The bank uses one unit MIM for bit 0, two for bit 1 and four for bit 2, so the
+steps are binary. Each bit's plate is switched to vss by an nfet, and an off
+bit's plate is held at vdd by a weak pfet.
+
+The devices of one side are listed below. The other side is the same.
+
+==============  ==========================  =====================================
+Device          Size                        Role
+==============  ==========================  =====================================
+xvarp           pfet_01v8_lvt, 6 x 50 x     low-threshold varactor
+                0.35 um
+xvarhp          pfet_01v8, 6 x 50 x 0.35 um standard varactor
+xcoupp          MIM 28.8 x 28.8 um          coupling, 1.68 pF at tt
+xbiasp          res_high_po_0p35, l 2000 um gate bias, 2 MOhm
+xc0p            MIM 5.55 x 5.55 um          bit 0, one unit
+xc1ap, xc1bp    MIM 5.55 x 5.55 um each     bit 1, two units
+xc2ap to xc2dp  MIM 5.55 x 5.55 um each     bit 2, four units
+xsw0p to xsw2p  nfet_01v8, 16, 32, 64 um,   bank switches
+                l 0.15 um, 1, 2, 4 fingers
+xup0p to xup2p  pfet_01v8, 0.42 x 1 um      off-state plate pull-ups
+xfixed          MIM 20 x 23.75 um           fixed, differential, 0.96 pF
+==============  ==========================  =====================================
+
+The tank holds 44 MOS fingers: 24 in the varactors, 14 in the switches and 6
+in the pull-ups. vvar comes from the bias block, about 12 uA into a 9.1 kOhm
+poly resistor, 0.12 V at tt.
+
+2 Varactor branch and bank bit
+==============================
+
+The varactor bench (``signoff sim signoff/nattankvco.toml varactor --corner
+CORNER``) drives tankp at 2.44 GHz with every other tank pin on a source, and
+reads one varactor branch as the tank node sees it, the coupling MIM
+included. It steps vctrl from 0.3 to 1.5 V with the gate at the corner's own
+vvar from the bias block. The figures are small-signal and from the
+schematic. The table below gives the branch at three corners.
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss_cold  ff_hot
+=====================================  =======  =======  =======
+vvar (V)                               0.122    0.128    0.115
+Coupling MIM (fF)                      1676     1881     1482
+Branch at vctrl 0.3 V (fF)             310      334      299
+Branch at vctrl 0.9 V (fF)             613      430      638
+Branch at vctrl 1.5 V (fF)             846      897      792
+Least Q of the branch (at 0.3 V)       29.3     26.9     33.7
+=====================================  =======  =======  =======
+
+The curve at each corner is shown below, made by ``scripts/varactor_plot.py``
+from the same three runs.
+
+.. image:: varactor_cv.png
+
+The small-signal curve at ss_cold is flat below 0.7 V. In the oscillator the
+gate swings 0.5 to 0.6 V around vvar, which reaches the transition from every
+vctrl, so the running tank still tunes there (section 3).
+
+The same bench reads bit 0 of the bank at vctrl 0.9 V from the change in
+tankp current between its two states. The table below gives the bit's
+capacitance and Q in each state.
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss_cold  ff_hot
+=====================================  =======  =======  =======
+Bit 0 on (fF)                          64.8     74.6     55.8
+Bit 0 on, Q                            21.3     19.0     22.2
+Bit 0 off (fF)                         9.4      10.2     8.7
+Bit 0 off, Q                           7.1      9.3      5.6
+=====================================  =======  =======  =======
+
+3 Tuning
+========
+
+3.1 Corners
+-----------
+
+The tuning bench runs every band at vctrl 0.3, 0.6, 0.9, 1.2 and 1.5 V, one
+transient a point. The table below gives its summary at each corner, from
+``signoff sim signoff/nattankvco.toml tuning --corner CORNER`` on the
+schematic. The span is a band's travel over the window, the step the largest
+change between adjacent bands at equal vctrl, and Kvco the steepest segment of
+the covering band that holds 2441.75 MHz.
+
+=====================================  =======  =======  =======  ==========
+Figure                                 tt       ss_cold  ff_hot   Budget
+=====================================  =======  =======  =======  ==========
+Least span (MHz)                       194.1    174.4    198.3    >= 160
+Largest step (MHz)                     29.2     29.6     28.3     <= span
+                                                                  - 123.5
+Band 0 at 0.3 V (MHz)                  2635.4   2513.5   2754.2   >= 2503.5
+                                                                  at ss_cold
+Band 7 at 1.5 V (MHz)                  2254.4   2150.4   2375.0   <= 2380
+                                                                  at ff_hot
+Band 4 at 0.9 V (MHz)                  2427.6   2349.2   2511.2   2420 to
+                                                                  2463.5 at
+                                                                  tt
+Coverage margin (MHz)                  64.0     30.0     25.0     >= 20
+Covering band                          3        0        7
+Kvco at the channel (MHz/V)            273.3    272.1    166.2    <= 300
+Peak Vgs (V)                           1.729    1.763    1.722    <= 1.98
+Least amplitude (V peak)               1.201    1.218    1.302    >= 0.7
+Least buffer swing (mVpp)              1137     1245     1051     >= 300
+Folds                                  0        0        0        0
+=====================================  =======  =======  =======  ==========
+
+Every band is monotonic. At ss_cold the bottom of the window is the
+flattest part of the curve, band 7 moving 8.0 MHz from 0.3 to 0.6 V, and at
+ff_hot the top, band 7 moving 22.2 MHz from 1.2 to 1.5 V.
+
+3.2 Crossings
+-------------
+
+The crossings run with ``signoff sim benches/crossings.toml tuning --corner
+CORNER --schematic``. The table below gives the cold crossings with
+low-resistance passives, where the swing and the varactor stress are
+largest.
+
+=====================================  ======================  ======================
+Figure                                 ss_cold_low_passives    ss_cold_low_passives
+                                                               _high_supply
+=====================================  ======================  ======================
+Least span (MHz)                       203.4                   CROSS_HS_SPAN
+Largest step (MHz)                     28.1                    CROSS_HS_STEP
+Band 0 at 0.3 V (MHz)                  2766.7                  CROSS_HS_TOP
+Band 7 at 1.5 V (MHz)                  2384.4                  CROSS_HS_BOTTOM
+Band 4 at 0.9 V (MHz)                  2585.8                  CROSS_HS_MID
+Coverage margin (MHz)                  15.6                    CROSS_HS_COVER
+Kvco at the channel (MHz/V)            192.0                   CROSS_HS_KVCO
+Peak Vgs (V)                           1.832                   CROSS_HS_VGS
+Least amplitude (V peak)               1.697                   CROSS_HS_VPK
+Least buffer swing (mVpp)              1065                    CROSS_HS_SWING
+=====================================  ======================  ======================
+
+The low MIM capacitance and the slow pfets' higher threshold make
+ss_cold_low_passives the fastest case at the bottom of the range. Band 7 at
+1.5 V reads 2384.4 MHz there, 4.4 MHz over the 2380 MHz edge, and the
+channel's low edge is covered with 15.6 MHz to spare instead of 20.
+
+4 Room for extraction
+=====================
+
+The drawn core's wiring adds capacitance from each tank node to ground, in
+place of the 25 fF a side that ``circuits/core.spice`` estimates. Each 10 fF a
+side is matched by 5 fF less of the fixed MIM, about 2.5 um2, or 0.125 um off
+its 23.75 um side at a width of 20 um. The fixed MIM holds about 0.96 pF, so
+it can absorb up to about 1.9 pF a side before it is gone. The band edges
+keep 5 to 10 MHz to their budgets (section 3.1), so the re-centred core needs
+the same three edge figures checked again.
+
+5 Tuning bench
+==============
+
+Each point is one transient of 40 ns from its own operating point, measured
+over whole cycles after 25 ns. The varactor gates sit behind 2 MOhm, and the
+oscillation shifts each gate's cycle mean away from its start, by up to about
+80 mV (band 0 at 0.3 V, tt). Each gate is therefore started at vvar less a
+predicted shift. Band 0 extrapolates the shift along vctrl from
+its own earlier points, and each later band takes the band above at the same
+vctrl, corrected by the difference between the two bands at the previous
+vctrl. A point whose gate mean misses vvar by more than 6 mV is run once more
+from the shift that it measured, and ``measure/tuning.py`` rejects a point
+more than 10 mV off. The bench prints the number of such reruns as
+gate_retries.
+
+The table below gives the bench's CPU time on the schematic, from
+``/usr/bin/time -v`` around each ``signoff sim`` run.
+
+=================================  ==========  ============
+Corner                             Reruns      CPU (s)
+=================================  ==========  ============
+tt                                 4           248
+ss_cold                            4           245
+ff_hot                             3           245
+ss_cold_low_passives               5           258
+=================================  ==========  ============
