@@ -34,8 +34,8 @@ iprobe xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 
 * The varactor gates sit behind 2 MOhm. The settled run starts them where
 * their cycle mean equals vvar, and the start-up run at their power-down level.
-.ic v(xvco.xdut.xcore.xtank.gatep)={gateleft}
-.ic v(xvco.xdut.xcore.xtank.gaten)={gateright}
+.ic v(xvco.xdut.xcore.gatep)={gateleft}
+.ic v(xvco.xdut.xcore.gaten)={gateright}
 
 .control
 set num_threads=1
@@ -64,7 +64,7 @@ destroy all
 * with the gates at vvar, the second shifted by the first's error. A secant
 * through both then gives the settled run's start.
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn)
-+    v(xvco.xdut.xcore.xtank.gatep) v(xvco.xdut.xcore.xtank.gaten)
++    v(xvco.xdut.xcore.gatep) v(xvco.xdut.xcore.gaten)
 set startleft = $vvar
 set startright = $vvar
 foreach trial 0 1
@@ -75,8 +75,8 @@ foreach trial 0 1
   let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
   meas tran first when tank=0 rise=1 td=24n
   meas tran last when tank=0 rise=30 td=24n
-  meas tran meanleft avg v(xvco.xdut.xcore.xtank.gatep) from=$&first to=$&last
-  meas tran meanright avg v(xvco.xdut.xcore.xtank.gaten) from=$&first to=$&last
+  meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$&first to=$&last
+  meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$&first to=$&last
   if $trial = 0
     set firstleft = $&meanleft
     set firstright = $&meanright
@@ -101,7 +101,7 @@ alterparam gateleft = $startleft
 alterparam gateright = $startright
 reset
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.outp) v(xvco.outn)
-+    i(vsupply) v(xvco.xdut.xcore.xtank.gatep) v(xvco.xdut.xcore.xtank.gaten)
++    i(vsupply) v(xvco.xdut.xcore.gatep) v(xvco.xdut.xcore.gaten)
 tran 2p 240n
 let settled = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
 let outp = v(xvco.outp)
@@ -113,8 +113,8 @@ wrdata settled.dat settled outp outn
 * gate check and supply power over the last 100 ns, in whole cycles
 meas tran first when settled=0 rise=1 td=140n
 meas tran last when settled=0 rise=200 td=140n
-meas tran gateleft avg v(xvco.xdut.xcore.xtank.gatep) from=$&first to=$&last
-meas tran gateright avg v(xvco.xdut.xcore.xtank.gaten) from=$&first to=$&last
+meas tran gateleft avg v(xvco.xdut.xcore.gatep) from=$&first to=$&last
+meas tran gateright avg v(xvco.xdut.xcore.gaten) from=$&first to=$&last
 meas tran supply avg i(vsupply) from=$&first to=$&last
 let offsetleft = 1000 * abs(gateleft - $vvar)
 let offsetright = 1000 * abs(gateright - $vvar)
@@ -135,8 +135,8 @@ destroy all
 alterparam pdhigh = $volts
 reset
 op
-let downleft = v(xvco.xdut.xcore.xtank.gatep)
-let downright = v(xvco.xdut.xcore.xtank.gaten)
+let downleft = v(xvco.xdut.xcore.gatep)
+let downright = v(xvco.xdut.xcore.gaten)
 set downleft = $&downleft
 set downright = $&downright
 destroy all

@@ -22,8 +22,8 @@ iprobe  xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 * oscillation will give it, predicted from the points already run, and its
 * cycle mean then lands on vvar. A point whose gates still miss vvar by over
 * 10 mV is reported and rejected by the summary.
-.ic v(xvco.xdut.xcore.xtank.gatep)={gateleft}
-.ic v(xvco.xdut.xcore.xtank.gaten)={gateright}
+.ic v(xvco.xdut.xcore.gatep)={gateleft}
+.ic v(xvco.xdut.xcore.gaten)={gateright}
 
 .control
 set num_threads=1
@@ -62,7 +62,7 @@ let thisright = vector(5) * 0
 set retried = ( )
 
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.outp) v(xvco.outn)
-+    v(xvco.xdut.xcore.xtank.gatep) v(xvco.xdut.xcore.xtank.gaten)
++    v(xvco.xdut.xcore.gatep) v(xvco.xdut.xcore.gaten)
 
 foreach band 0 1 2 3 4 5 6 7
   let index = 0
@@ -114,8 +114,8 @@ foreach band 0 1 2 3 4 5 6 7
     meas tran last when tank=0 rise=29 td=25n
     set first = $&first
     set last = $&last
-    meas tran meanleft avg v(xvco.xdut.xcore.xtank.gatep) from=$first to=$last
-    meas tran meanright avg v(xvco.xdut.xcore.xtank.gaten) from=$first to=$last
+    meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
+    meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
     let thisleft[$index] = meanleft - $startleft
     let thisright[$index] = meanright - $startright
     let offset = 1000 * max(abs(meanleft - $vvar), abs(meanright - $vvar))
@@ -137,8 +137,8 @@ foreach band 0 1 2 3 4 5 6 7
       meas tran last when tank=0 rise=29 td=25n
       set first = $&first
       set last = $&last
-      meas tran meanleft avg v(xvco.xdut.xcore.xtank.gatep) from=$first to=$last
-      meas tran meanright avg v(xvco.xdut.xcore.xtank.gaten) from=$first to=$last
+      meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
+      meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
       let thisleft[$index] = meanleft - $startleft
       let thisright[$index] = meanright - $startright
       let offset = 1000 * max(abs(meanleft - $vvar), abs(meanright - $vvar))
@@ -153,8 +153,8 @@ foreach band 0 1 2 3 4 5 6 7
     let swing = 1000 * (outhigh - outlow)
 
     * varactor peak Vgs, from vctrl down to the lower gate's low
-    meas tran lowleft min v(xvco.xdut.xcore.xtank.gatep) from=25n to=40n
-    meas tran lowright min v(xvco.xdut.xcore.xtank.gaten) from=25n to=40n
+    meas tran lowleft min v(xvco.xdut.xcore.gatep) from=25n to=40n
+    meas tran lowright min v(xvco.xdut.xcore.gaten) from=25n to=40n
     let gatelow = lowleft
     if lowright < lowleft
       let gatelow = lowright

@@ -34,7 +34,7 @@ vctl     vctrl    vss    {tune}
 vb0      b0       vss    {bit * vdd}
 vb1      b1       vss    0
 vb2      b2       vss    0
-xtank    tankp tankn vctrl vvar b0 b1 b2 vdd vss tank
+xtank    tankp tankn gatep gaten vctrl vvar wake b0 b1 b2 vdd vss tank
 
 .control
 set num_threads=1
@@ -60,7 +60,7 @@ foreach tune 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
   ac lin 1 2.44e9 2.44e9
   set index = $&index
   let admittance = -i(vtankp)
-  let gate = v(xtank.gatep)
+  let gate = v(gatep)
   let tankre[$index] = real(admittance)
   let tankim[$index] = imag(admittance)
   let gatere[$index] = real(gate)

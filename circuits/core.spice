@@ -6,6 +6,8 @@
 
 xpair tankp tankn vss pair
 xtail vdd vss vbp vboost wake tap tail
-xtank tankp tankn vctrl vvar wake b0 b1 b2 vdd vss tank
+* The varactor gates are named at this level, so that benches reach them by
+* the same path in the schematic and in the extracted netlist.
+xtank tankp tankn gatep gaten vctrl vvar wake b0 b1 b2 vdd vss tank
 
 .ends core

@@ -2,7 +2,7 @@
 * tank.spice   varactors, band bank and fixed tank capacitance
 * ------------------------------------------------------------------------------
 
-.subckt tank tankp tankn vctrl vvar wake b0 b1 b2 vdd vss
+.subckt tank tankp tankn gatep gaten vctrl vvar wake b0 b1 b2 vdd vss
 
 * ------------------------------------------------------------------------------
 * Varactors
