@@ -152,22 +152,24 @@ largest.
 Figure                                 ss_cold_low_passives    ss_cold_low_passives
                                                                _high_supply
 =====================================  ======================  ======================
-Least span (MHz)                       203.4                   CROSS_HS_SPAN
-Largest step (MHz)                     28.1                    CROSS_HS_STEP
-Band 0 at 0.3 V (MHz)                  2766.7                  CROSS_HS_TOP
-Band 7 at 1.5 V (MHz)                  2384.4                  CROSS_HS_BOTTOM
-Band 4 at 0.9 V (MHz)                  2585.8                  CROSS_HS_MID
-Coverage margin (MHz)                  15.6                    CROSS_HS_COVER
-Kvco at the channel (MHz/V)            192.0                   CROSS_HS_KVCO
-Peak Vgs (V)                           1.832                   CROSS_HS_VGS
-Least amplitude (V peak)               1.697                   CROSS_HS_VPK
-Least buffer swing (mVpp)              1065                    CROSS_HS_SWING
+Least span (MHz)                       203.4                   204.1
+Largest step (MHz)                     28.1                    28.6
+Band 0 at 0.3 V (MHz)                  2766.7                  2776.4
+Band 7 at 1.5 V (MHz)                  2384.4                  2389.8
+Band 4 at 0.9 V (MHz)                  2585.8                  2599.4
+Coverage margin (MHz)                  15.6                    10.2
+Kvco at the channel (MHz/V)            192.0                   230.2
+Peak Vgs (V)                           1.832                   1.847
+Least amplitude (V peak)               1.697                   1.753
+Least buffer swing (mVpp)              1065                    1123
 =====================================  ======================  ======================
 
-The low MIM capacitance and the slow pfets' higher threshold make
-ss_cold_low_passives the fastest case at the bottom of the range. Band 7 at
-1.5 V reads 2384.4 MHz there, 4.4 MHz over the 2380 MHz edge, and the
-channel's low edge is covered with 15.6 MHz to spare instead of 20.
+The peak Vgs stays under 1.98 V on both, by 0.13 V at the high supply. The
+low MIM capacitance and the slow pfets' higher threshold make these crossings
+the fastest cases at the bottom of the range. Band 7 at 1.5 V reads 2384.4 and
+2389.8 MHz, 4.4 and 9.8 MHz over the 2380 MHz edge, and the channel's low edge
+is covered with 15.6 and 10.2 MHz to spare instead of 20. These two edge
+figures are not met at these crossings.
 
 4 Room for extraction
 =====================
@@ -205,4 +207,21 @@ tt                                 4           248
 ss_cold                            4           245
 ff_hot                             3           245
 ss_cold_low_passives               5           258
+ss_cold_low_passives_high_supply   5           258
 =================================  ==========  ============
+
+6 Phase noise
+=============
+
+The table below gives the phase-noise estimate at 1 MHz offset from
+``signoff sim signoff/nattankvco.toml pnoise --corner CORNER`` on the
+schematic, with the varactor bias resistors' share through Kvco.
+
+=====================================  =======  =======
+Figure                                 tt       ff_hot
+=====================================  =======  =======
+Estimate (dBc/Hz)                      -118.19  -118.65
+Varactor bias resistors (dBc/Hz)       -121.67  PN_FF_BIAS
+Kvco at band 4, 0.9 V (MHz/V)          301.6    PN_FF_KVCO
+With the loop filter (dBc/Hz)          -110.43  PN_FF_LOOP
+=====================================  =======  =======
