@@ -221,7 +221,12 @@ schematic, with the varactor bias resistors' share through Kvco.
 Figure                                 tt       ff_hot
 =====================================  =======  =======
 Estimate (dBc/Hz)                      -118.19  -118.65
-Varactor bias resistors (dBc/Hz)       -121.67  PN_FF_BIAS
-Kvco at band 4, 0.9 V (MHz/V)          301.6    PN_FF_KVCO
-With the loop filter (dBc/Hz)          -110.43  PN_FF_LOOP
+Varactor bias resistors (dBc/Hz)       -121.67  -123.55
+Kvco at band 4, 0.9 V (MHz/V)          301.6    208.7
+With the loop filter (dBc/Hz)          -110.43  -112.46
 =====================================  =======  =======
+
+Both estimates meet the plan's -118 dBc/Hz at tt and -112 dBc/Hz at the worst
+corner, with 0.19 dB to spare at tt. The bench reads Kvco at band 4 and 0.9 V,
+which at tt lies on the steepest part of the curve, and there the varactor
+bias resistors give 45 % of the estimate.
