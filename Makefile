@@ -8,7 +8,7 @@ CONFIGS = signoff/nattankvco.toml signoff/nattankvco_core.toml
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all osc test unit signoff layout layout-png tail-sweep crossings mismatch clean
+.PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
 
 # osc bench at typical
 all: osc
@@ -22,7 +22,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -35,6 +35,14 @@ layout:
 	  || { tail -20 magic.log; exit 1; }
 	@grep "drc errors" build/layout/magic.log
 	@test -f build/layout/core.gds
+
+# the project's extraction: Magic's netlist of the core with parallel
+# fingers merged, which signoff holds to the schematic and to Magic's
+# capacitance through the core's extracted key
+extract: layout
+	rm -f build/extracted/core.spice build/extracted/core_merged.spice
+	signoff extract signoff/nattankvco_core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # picture of the drawn core
 layout-png: layout

@@ -75,7 +75,6 @@ def preamble(title, tune=0.9):
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT / 'circuits/core.spice'}",
         f".include {ROOT / 'circuits/nattankvco.spice'}",
         f".include {ROOT / 'benches/harness.spice'}",
         f".param band=4 tune={tune}",
