@@ -75,7 +75,7 @@ below installed:
 
 ```
 make          # the osc bench at typical, through signoff sim
-make test     # unit tests, then signoff run on each configuration
+make test     # unit tests, the drawn core and its extraction, then signoff run on each configuration
 ```
 
 `.ci/run` installs the Python packages into `build/venv` and calls `make test`,
@@ -88,26 +88,44 @@ The project needs these tools:
 |---|---|
 | signoff | the project's sign-off command (`signoff help`); only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | every bench |
-| sky130A under PDK_ROOT | device models |
+| Magic, Netgen and KLayout | drawing, extraction, DRC and LVS of the core |
+| sky130A under PDK_ROOT | device models, device generators and rule decks |
 | Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (from PyPI) | measurement code, tests and plots |
 
 ## 4 Files
 
+The folders are listed below.
+
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block: pair, tail, tank, buffer, bias, coil, core and the top level nattankvco |
-| benches | osc, tuning, pnoise, pdown, coil and core benches, and the synthesizer harness they share |
-| measure | measurement code: waveforms, start-up, oscillation, tuning, noise, ISF, phase noise and the coil reduction |
-| tests | unit tests of the measurement code, their cases, and the planted faults |
+| layout | `core.tcl`, the Magic script that draws the core from the kit's device generators |
+| benches | osc, tuning, varactor, pnoise, pdown, coil and core benches, the synthesizer harness they share, the blocks and benches shared by every configuration (`benches.toml`) and the crossings configuration (`crossings.toml`) |
+| measure | measurement code: waveforms, start-up, wake-up, oscillation, tuning, noise, the netlist roles of the noise sources, ISF, phase noise and the coil reduction |
+| scripts | the merge of extracted fingers, the corner sweeps, the tail sweep, the varactor plot and the layout picture |
+| tests | unit tests of the measurement code and scripts, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
-| doc | coil derivation, plan changes, design review, design failures and the tail sweep |
+| doc | coil derivation, tank, layout, crossings and mismatch records, plan changes, design review, design failures and the tail sweep |
 
 ## 5 Sign-off
 
-`signoff/nattankvco.toml` judges every locked row on the schematic at tt,
-ss_cold and ff_hot, with ten fixed-seed mismatch samples at tt for the rows
-that ask for them. `signoff/nattankvco_core.toml` holds the drawn core's row;
-the core is not drawn yet, so that row runs on the schematic and is pending.
+`signoff/nattankvco.toml` judges every locked row and the project's rows at
+tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at tt for the
+rows that ask for them. Its benches simulate the drawn core, extracted, with
+the coil model, the buffer and the bias block attached.
+`signoff/nattankvco_core.toml` checks the drawn core itself: DRC, LVS, the
+extracted wiring and the row core_amplitude. `make test` first draws the core
+(`make layout`) and extracts it (`make extract`). The extraction that the
+benches simulate is Magic's netlist with its parallel fingers merged into one
+instance each by `scripts/merge_fingers.py`, named by the core's `extracted`
+key, so signoff holds it to the schematic and to Magic's capacitance.
+
+Two make targets run outside CI on the schematic and record their results,
+failures included: `make crossings` runs the pdown, osc and tuning benches at
+the corner crossings and writes `doc/crossings.rst`, and `make mismatch` runs
+the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
+`doc/mismatch.rst`. Their rows are the plan's budgets, kept in
+`benches/crossings.toml`.
 
 ## 6 CI time
 
