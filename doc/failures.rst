@@ -370,3 +370,63 @@ tuning`` at each corner are in the tank document, section 3. Band 4 at 0.9 V
 at tt, band 0 at 0.3 V at ss_cold and band 7 at 1.5 V at ff_hot each keep 5 to
 10 MHz to their budgets, because the corners move the tank by about 5 % each
 way, mostly through the MIM's capacitance.
+
+14 Bank plates shorted to vdd in the drawn core
+-----------------------------------------------
+
+Seen in: ``signoff extract signoff/nattankvco_core.toml core`` after the
+tank was redrawn with bank switches of 16 um fingers. LVS found 6 MIMs
+against 10 and 18 nets against 24, with every bank plate on vdd.
+
+Cause: the switch's drain band on metal2 covers the upper 45 % of its
+strips, which grew from 1.8 um to 7.2 um with the finger. The pull-up, still
+placed 1.2 um above the switch's middle, then had its vdd straps inside the
+drain band.
+
+Fix: the pull-up is placed 1 um above the top of the drain band, so its vdd
+straps run clear of it.
+
+15 Wide metal2 spacing at the bank's bit lines
+----------------------------------------------
+
+Seen in: Magic's DRC in ``make layout`` (met2.3b, 14 errors) on the same
+drawing.
+
+Cause: the drain bands of the 16 um switches are wider than 3 um, which
+needs 0.28 um to other metal2, and the bit line's via sat 0.02 um above the
+band.
+
+Fix: the bit line's via and metal2 sit above the gate pads, on a metal1
+extension of the gate column.
+
+16 Series resistor contacts drawn twice
+---------------------------------------
+
+Seen in: Magic's DRC in ``make layout`` ("This layer can't abut or
+partially overlap between subcells", 12 errors) at the gate reset.
+
+Cause: the straight res_high_po_0p35 from the kit's generator already holds
+its own contacts and metal1 at both ends, and the contacts painted over them
+in the core were 0.02 um narrower.
+
+Fix: the series resistors keep only the generator's contacts. The snake
+resistors are unchanged.
+
+17 Varactor gate resistance
+---------------------------
+
+Seen in: the drawn core, by hand from the finger geometry and the poly sheet
+resistance of Magic's rules (48.2 Ohm/sq). No simulation shows it.
+
+Cause: each varactor finger is 50 um long and 0.35 um wide, so its gate poly
+is 143 squares, about 6.9 kOhm from end to end. Contacted at both ends, a
+finger adds about 570 Ohm in series with its capacitance, and the twelve
+fingers of a gate about 48 Ohm. With the 1.7 pF coupling MIM in series, that
+loads each tank node with roughly 130 Ohm in parallel at 2.4 GHz, against a
+tank of about 185 Ohm a side. The earlier 5 um fingers (44 a side) gave about
+1.3 Ohm. The extraction holds capacitance only and the kit's models carry no
+gate resistance, so neither the schematic nor the extracted core sees it.
+
+Fix: open. Fingers of about 5 um restore the gate resistance, but the kit
+bins the models by finger width, so the tank's C-V curves must be tuned again
+on the finger that is drawn.

@@ -37,18 +37,29 @@ Region          y (um)           Content
 ==============  ===============  ==================================================
 vss rail        0 to -2          metal3 across the core, vss port
 Pair            -5 to -17        ABBA row of nfets with the cross-coupling buses
-Bank            -20 to -56       MIMs on the trunks, switches and pull-ups outwards
-Fixed MIM       -20 to -46       on the axis, between the trunks
-Coupling        -59 to -95       coupling MIM on each trunk, varactor outwards
-Gate bias       -96 to -123      snake poly resistor under each half
-Tail gate       -125 to -153     filter resistor left, wake bypass right
-Tail            -155 to -193     five rows of the mirror, hold MIMs two a side
-vdd rail        -193 to -196     metal3 across the core, vdd port
+Bank            -20 to -79       rows of bit 2, 1 and 0, unit MIMs on the trunks
+Fixed MIM       -20 to -44       on the axis, between the trunks
+Coupling        -82 to -133      coupling MIM on each trunk, two varactors outwards
+Gate bias       -135 to -162     snake resistor each half, gate reset on the axis
+Tail gate       -162 to -195     filter resistor left, wake bypass right
+Tail            -195 to -231     five rows of the mirror, hold MIMs two a side
+vdd rail        -232 to -234     metal3 across the core, vdd port
 ==============  ===============  ==================================================
 
 The tank nodes run as two metal4 trunks, 2.4 um wide, at x = -14 um (tankp)
 and x = 14 um (tankn) from the top edge down to the coupling MIMs. Every MIM
-top plate that belongs to a tank node is joined to its trunk on metal4. The
+top plate that belongs to a tank node is joined to its trunk on metal4.
+
+Each bank row holds the unit MIMs of one bit (four, two and one of 5.55 um
+a side) in a line from the trunk outwards, then the switch and the pull-up.
+The units' top plates rise on metal4 to a bus above the row that meets the
+trunk, because a straight strap would cross the bottom-plate straps of the
+inner units. Their bottom plates are merged on metal3. Each gate carries a
+low-threshold varactor next to the coupling MIM and a standard one outside
+it, joined to the coupling MIM's bottom plate by metal3 sheets. The gate
+reset of each side (switch and 2.1 um series resistor) sits between the axis
+and the gate riser of its bias resistor, and the two switch gates meet on
+metal3 across the axis and drop to wake at the bypass. The
 tap leaves the tail on metal4 and rises to the top edge on metal5 along the
 axis. The bank switches' sources reach the vss rail through metal3 risers
 near both edges, and metal3 rails along both edges carry vdd from the bottom
@@ -67,8 +78,8 @@ vss     metal3  top rail
 vdd     metal3  bottom rail
 vbp     metal2  left edge, at the filter resistor
 vboost  metal2  right edge, at the wake bypass
-wake    metal2  right edge, at the wake bypass
-vctrl   metal2  left edge, across both varactors
+wake    metal2  right edge, at the wake bypass, up to both reset switches
+vctrl   metal2  left edge, across all four varactors
 vvar    metal2  left edge, under both gate-bias resistors
 b0      metal2  bit line between the bit 0 switches
 b1      metal2  bit line between the bit 1 switches
@@ -82,9 +93,7 @@ b2      metal2  bit line between the bit 2 switches
 -----------
 
 Magic extracts every finger as its own device, so the drawn fingers set the
-size of every extracted transient. The kit's models bin pfet_01v8 and
-nfet_01v8 by finger width up to 7 um, which bounds how wide a finger can be
-drawn. The drawn fingers are listed below.
+size of every extracted transient. The drawn fingers are listed below.
 
 ==================  ============  =======  ============  ================================
 Device              W / L (um)    Fingers  Finger (um)   Reason
@@ -94,11 +103,12 @@ pair dummies        \-            2        6             one at each end of the 
 tail                900 / 0.5     180      5             the bias diode's unit, for the mirror ratio
 tail dummies        \-            10       5             one at each end of each row
 wake bypass         20 / 0.15     4        5             as in tail.spice
-varactor, each      220 / 0.35    44       5             as in tank.spice
-bank switch bit 0   16 / 0.15     4        4             as in tank.spice
-bank switch bit 1   32 / 0.15     8        4             as in tank.spice
-bank switch bit 2   64 / 0.15     16       4             as in tank.spice
+varactor, each      300 / 0.35    6        50            as in tank.spice, lvt and standard
+bank switch bit 0   16 / 0.15     1        16            as in tank.spice
+bank switch bit 1   32 / 0.15     2        16            as in tank.spice
+bank switch bit 2   64 / 0.15     4        16            as in tank.spice
 pull-up, each       0.42 / 1      1        0.42          as in tank.spice
+gate reset, each    3 / 0.15      1        3             as in tank.spice
 ==================  ============  =======  ============  ================================
 
 The pair went from 8 fingers of 3 um to 4 fingers of 6 um a side, and
@@ -106,9 +116,18 @@ The pair went from 8 fingers of 3 um to 4 fingers of 6 um a side, and
 finger of the pair is contacted at one end only (the generator staggers the
 contacts at L = 0.15 um), which gives about 160 Ohm of gate resistance a
 device. The varactor gates are contacted at both ends and joined on metal3 at
-both ends of their bars, because they carry the tank's swing. The tail keeps
-the bias diode's 5 um unit, so its fingers stay at 180. At the 7 um bin limit
-it could not go below 129.
+both ends of their bars, because they carry the tank's swing. Their 50 um
+source and drain strips are strapped to vctrl on metal2 over the middle 80 %
+of their length, which keeps the strips' series resistance low. The bank
+switches' 16 um strips are strapped over their lower 45 % to the source and
+their upper 45 % to the drain.
+
+Note that a 50 um varactor finger holds 143 squares of poly. At the 48.2
+Ohm/sq of Magic's rules and with both ends contacted, that is about 570 Ohm a
+finger and about 48 Ohm for the twelve fingers of a gate, in series with the
+gate's capacitance. No bench sees it, because the core is extracted with
+capacitance only and the kit's models hold no gate resistance. The tail keeps
+the bias diode's 5 um unit, so its fingers stay at 180.
 
 3.2 Extracted devices
 ---------------------
@@ -119,29 +138,31 @@ it could not go below 129.
 =========================  =======
 Model                      Devices
 =========================  =======
-pfet_01v8                  284
-nfet_01v8                  70
-cap_mim_m3_1               13
-res_high_po_0p35           3
-Total                      370
+pfet_01v8                  208
+pfet_01v8_lvt              12
+nfet_01v8                  30
+cap_mim_m3_1               21
+res_high_po_0p35           5
+Total                      276
 =========================  =======
 
 The three snake resistors are drawn with segment lengths chosen so that Magic
-extracts 150 um and 2000 um, as in the schematics.
+extracts 150 um and 2000 um, as in the schematics (149.49 um and 1999.91 um
+in the extracted netlist). The straight series resistors extract at 2.1 um.
 
 4 Checks
 ========
 
-``signoff run signoff/nattankvco_core.toml`` gave the results below.
+``signoff run -j 2 signoff/nattankvco_core.toml`` gave the results below.
 
 ===============  ======  ==============================================================
 Check            Result  Figure
 ===============  ======  ==============================================================
 drc              pass    no violation in the kit's KLayout deck and Magic's full rules
-lvs              pass    34 devices and 13 ports match, after parallel fingers merge
-pex              pass    1938 fF of wiring capacitance (core.wiring_fF)
-core_amplitude   pass    1.2661 V at tt, 1.2802 V at ss_cold, 1.3242 V at ff_hot
-pair_cross_via   caught  lvs: 10 nfets in the layout against 9, a floating gate net
+lvs              pass    48 devices and 13 ports match, after parallel fingers merge
+pex              pass    2129 fF of wiring capacitance (core.wiring_fF)
+core_amplitude   pass    1.2845 V at tt, 1.3272 V at ss_cold, 1.3115 V at ff_hot
+pair_cross_via   caught  lvs: 12 nfets in the layout against 11, a floating gate net
 ===============  ======  ==============================================================
 
 The row core_amplitude needs at least 0.7 V.
@@ -157,13 +178,17 @@ keep-out on each side.
 ==========================  ===============  ===========
 Item                        Size (um)        Area (um2)
 ==========================  ===============  ===========
-Core                        186.8 x 195.635  36545
+Core                        186.8 x 234.405  43787
 Coil with keep-out          313 x 313        97969
-Total                                        134514
+Total                                        141756
 ==========================  ===============  ===========
 
 6 Simulation time
 =================
+
+The figures of this section and the next were taken on the earlier drawing of
+the tank (one varactor of 44 fingers a side, single bank MIMs) and have not
+been rerun on the present one.
 
 Each extracted finger is a BSIM4 instance of its own, so the extracted core
 holds 354 transistors where the schematic core holds 18. The table below
@@ -193,8 +218,14 @@ the parallel fingers of each device in the extracted netlist (signoff's
 7 Extracted capacitance
 =======================
 
-The extracted tank nodes carry about 225 fF of wiring each, where the
-schematic estimated 25 fF. The largest parts are listed below, from
+On the present drawing, ``signoff extract signoff/nattankvco_core.toml core``
+gives 185 fF of extracted capacitance on tankp and 190 fF on tankn, 182 fF on
+each varactor gate (76 fF of it to vctrl) and 46 fF between the tank nodes.
+The fixed MIM (``tank(fixed_w)`` and ``tank(fixed_l)`` in the script) is the
+part that is trimmed to absorb this wiring.
+
+On the earlier drawing the extracted tank nodes carried about 225 fF of
+wiring each, where the schematic estimated 25 fF. The largest parts are listed below, from
 ``build/extracted/core.spice``.
 
 =================================  ========  ==============================================

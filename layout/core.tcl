@@ -26,19 +26,27 @@ set tail(holds)      4
 set tail(bypass_w)   20
 set tail(bypass_nf)  4
 
-# tank
-set tank(var_w)      220
+# tank, varactor sizes for each of the two flavours on a gate
+set tank(var_types)  {sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8}
+set tank(var_w)      300
 set tank(var_l)      0.35
-set tank(var_nf)     44
-set tank(coup_w)     35
-set tank(coup_l)     35
+set tank(var_nf)     6
+set tank(coup_w)     28.8
+set tank(coup_l)     28.8
 set tank(bias_l)     2000
-set tank(fixed_w)    20
-set tank(fixed_l)    26
+set tank(reset_w)    3
+set tank(reset_l)    0.15
+set tank(series_l)   2.1
+set tank(unit)       5.55
 set tank(pullup_w)   0.42
 set tank(pullup_l)   1
-# bank bits, lsb first: MIM side, switch width, switch fingers
-set tank(bits)       {{6.6 16 4} {9.3 32 8} {13.1 64 16}}
+# bank bits, lsb first: unit MIMs, switch width, switch fingers
+set tank(bits)       {{1 16 1} {2 32 2} {4 64 4}}
+
+# The fixed MIM shrinks after extraction to absorb the drawn core's wiring on
+# the tank nodes and put the bands back in place.
+set tank(fixed_w)    20
+set tank(fixed_l)    23.75
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -122,7 +130,7 @@ proc generate {type params} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
             if {$layer eq "viali"} { lappend contacts [list $x1 $y1 $x2 $y2] }
-            if {$layer in {nmos pmos}} { lappend channel [list $x1 $y1 $x2 $y2] }
+            if {$layer in {nmos pmos pmoslvt}} { lappend channel [list $x1 $y1 $x2 $y2] }
             if {$layer eq "xpolycontact"} { lappend ends [list $x1 $y1 $x2 $y2] }
         }
     }
@@ -393,28 +401,41 @@ rect metal4 $sx1 [expr {$sy1 + 100}] $trunk_x [expr {$sy2 - 100}]
 # Band bank
 # ------------------------------------------------------------------------------
 
+# Each bit's unit MIMs stand in a row from the trunk outwards. Their top
+# plates rise on metal4 to a bus above the row, which joins the trunk, because
+# a straight strap would cross the bottom-plate straps of the inner units. The
+# bottom plates are merged on metal3 under the row.
 set bit_top $bank_top
-foreach entry [lreverse $tank(bits)] name {msb mid lsb} {
-    lassign $entry side sw_w sw_nf
-    set inner [expr {$trunk_edge + [um 1]}]
+foreach entry [lreverse $tank(bits)] bit {2 1 0} {
+    lassign $entry units sw_w sw_nf
+    set finger_w [expr {double($sw_w) / $sw_nf}]
+    set sw_params [list w $finger_w l 0.15 nf $sw_nf]
+    lassign [dict get [generate sky130_fd_pr__nfet_01v8 $sw_params] box] - sw_y1 - sw_y2
+    set unit_h [expr {[um $tank(unit)] + 80}]
+    set row_h [expr {max($sw_y2 - $sw_y1, $unit_h + 460)}]
+    set bus [list [expr {$bit_top - 300}] $bit_top]
+    set units_top [expr {$bit_top - 380}]
+    set sw_mid [expr {$bit_top - $row_h / 2}]
     foreach sign {-1 1} {
         set suffix [expr {$sign < 0 ? "p" : "n"}]
-        set cap [tank_mim x$name$suffix $sign $inner $bit_top $side $side]
-        lassign [dict get $cap top] tx1 ty1 tx2 ty2
-        if {$sign < 0} {
-            rect metal4 [expr {$tx2 - 200}] [expr {$ty1 + 60}] [expr {-$trunk_x}] [expr {$ty2 - 60}]
-        } else {
-            rect metal4 [expr {$tx1 + 200}] [expr {$ty1 + 60}] $trunk_x [expr {$ty2 - 60}]
+        set inner [expr {$trunk_edge + [um 1]}]
+        set plate_inner $inner
+        for {set k 0} {$k < $units} {incr k} {
+            set letter [expr {$units > 1 ? [string index "abcd" $k] : ""}]
+            set cap [tank_mim xc$bit$letter$suffix $sign $inner $units_top $tank(unit) $tank(unit)]
+            lassign [dict get $cap top] tx1 ty1 tx2 ty2
+            rect metal4 [expr {$tx1 + 100}] [expr {$ty2 - 200}] [expr {$tx2 - 100}] [lindex $bus 1]
+            lassign [dict get $cap outline] ox1 oy1 ox2 oy2
+            set cap_outer [expr {$sign < 0 ? -$ox1 : $ox2}]
+            set inner [expr {$cap_outer + [um 0.6]}]
+            set bus_outer [expr {$sign < 0 ? $tx1 + 100 : $tx2 - 100}]
         }
-        lassign [dict get $cap outline] ox1 oy1 ox2 oy2
-        set cap_outer [expr {$sign < 0 ? -$ox1 : $ox2}]
-        set cap_mid [expr {($oy1 + $oy2) / 2}]
+        rect metal4 [expr {$sign * $trunk_x}] [lindex $bus 0] $bus_outer [lindex $bus 1]
+        rect metal3 [expr {$sign * $plate_inner}] $oy1 [expr {$sign * $cap_outer}] $oy2
 
         # switch
-        set finger_w [expr {double($sw_w) / $sw_nf}]
         set sw_x [expr {$cap_outer + [um 2] + [um [expr {$sw_nf * 0.48 / 2 + 0.7}]]}]
-        set geo [place xsw$name$suffix sky130_fd_pr__nfet_01v8 [expr {$sign * $sw_x}] $cap_mid 0 \
-            w $finger_w l 0.15 nf $sw_nf]
+        set geo [place xsw$bit$suffix sky130_fd_pr__nfet_01v8 [expr {$sign * $sw_x}] $sw_mid 0 {*}$sw_params]
         set st [terminals $geo]
         set s_top [dict get $st top]
         set s_bottom [dict get $st bottom]
@@ -457,13 +478,13 @@ foreach entry [lreverse $tank(bits)] name {msb mid lsb} {
             rect metal1 $gx1 [expr {$gy($where) - 23}] $gx2 [expr {$gy($where) + 23}]
         }
         set gate_x [expr {$far + $sign * [um 0.8]}]
-        rect metal1 [expr {$gate_x - 30}] [expr {$gy(bottom) - 23}] [expr {$gate_x + 30}] [expr {$gy(top) + 23}]
-        set line [list [expr {$gy(top) - 23}] [expr {$gy(top) + 41}]]
+        rect metal1 [expr {$gate_x - 30}] [expr {$gy(bottom) - 23}] [expr {$gate_x + 30}] [expr {$gy(top) + 74}]
+        set line [list [expr {$gy(top) + 10}] [expr {$gy(top) + 74}]]
         via 1 [expr {$gate_x - 32}] [lindex $line 0] [expr {$gate_x + 32}] [lindex $line 1]
-        set bit_line($name,$sign) [list $gate_x {*}$line]
+        set bit_line($bit,$sign) [list $gate_x {*}$line]
 
         # pull-up
-        set geo [place xup$name$suffix sky130_fd_pr__pfet_01v8 $pu_x [expr {$cap_mid + [um 1.2]}] 0 \
+        set geo [place xup$bit$suffix sky130_fd_pr__pfet_01v8 $pu_x [expr {[lindex $drn_band 1] + [um 1]}] 0 \
             w $tank(pullup_w) l $tank(pullup_l) nf 1 viagt 100]
         set ut [terminals $geo]
         set u_inner [expr {$sign < 0 ? 1 : 0}]
@@ -490,13 +511,13 @@ foreach entry [lreverse $tank(bits)] name {msb mid lsb} {
     }
     set vss_riser_bottom [lindex $src_band 0]
     if {![info exists vdd_side_top]} { set vdd_side_top [expr {$ring + 57}] }
-    set bit_top [expr {$oy1 - $tank_gap}]
+    set bit_top [expr {$bit_top - $row_h - $tank_gap}]
 }
 set bank_bottom $bit_top
 
-foreach name {lsb mid msb} port {b0 b1 b2} {
-    lassign $bit_line($name,-1) x1 y1 y2
-    lassign $bit_line($name,1) x2
+foreach bit {0 1 2} port {b0 b1 b2} {
+    lassign $bit_line($bit,-1) x1 y1 y2
+    lassign $bit_line($bit,1) x2
     pin $port metal2 $x1 $y1 $x2 $y2
 }
 foreach sign {-1 1} {
@@ -507,11 +528,16 @@ foreach sign {-1 1} {
 # Varactors
 # ------------------------------------------------------------------------------
 
+# Each gate carries two varactors, low-threshold inside and standard outside.
 # Source and drain strips all sit on vctrl. Gates are contacted at both ends
 # and joined on metal1, then on metal3 at both ends of the bars, because the
-# gate carries the tank's swing.
+# gate carries the tank's swing. A metal3 sheet joins the coupling MIM's
+# bottom plate to the first bar ends and each varactor to the next.
 set coup_top $bank_bottom
 set var_finger_w [expr {double($tank(var_w)) / $tank(var_nf)}]
+set var_params [list w $var_finger_w l $tank(var_l) nf $tank(var_nf) viagt 100 viagb 100]
+lassign [dict get [generate [lindex $tank(var_types) 0] $var_params] box] var_x1 var_y1 var_x2 var_y2
+set var_mid [expr {$coup_top - $var_y2}]
 set inner [expr {$trunk_edge + [um 1]}]
 foreach sign {-1 1} {
     set suffix [expr {$sign < 0 ? "p" : "n"}]
@@ -524,56 +550,67 @@ foreach sign {-1 1} {
     }
     lassign [dict get $cap outline] ox1 oy1 ox2 oy2
     set cap_outer [expr {$sign < 0 ? -$ox1 : $ox2}]
-    set cap_mid [expr {($oy1 + $oy2) / 2}]
-    set coup_bottom $oy1
+    set coup_plate_bottom $oy1
+    set coup_bottom [expr {$var_mid + $var_y1}]
 
-    set var_half [expr {[um [expr {$tank(var_nf) * ($tank(var_l) + 0.29) / 2 + 0.8}]]}]
-    set var_x [expr {$cap_outer + [um 2] + $var_half}]
-    set geo [place xvar$suffix sky130_fd_pr__pfet_01v8 [expr {$sign * $var_x}] $cap_mid 0 \
-        w $var_finger_w l $tank(var_l) nf $tank(var_nf) viagt 100 viagb 100]
-    set vt [terminals $geo]
-    set v_top [dict get $vt top]
-    set v_bottom [dict get $vt bottom]
-    set v_len [expr {$v_top - $v_bottom}]
-    set vctrl_band [list [expr {$v_bottom + $v_len * 30 / 100}] [expr {$v_bottom + $v_len * 70 / 100}]]
-    set all {}
-    for {set k 0} {$k <= $tank(var_nf)} {incr k} { lappend all $k }
-    strap_strips $vt $all {*}$vctrl_band
-    set var_left [expr {[strip_x $vt 0] - 32}]
-    set var_right [expr {[strip_x $vt $tank(var_nf)] + 32}]
-    rect metal2 $var_left [lindex $vctrl_band 0] $var_right [lindex $vctrl_band 1]
-    set var_band($sign) $vctrl_band
-    set var_edges($sign) [list $var_left $var_right]
+    set sheet_from [expr {$sign * ($cap_outer - 200)}]
+    set edge [expr {$cap_outer + [um 2]}]
+    set var_outer {}
+    foreach type $tank(var_types) name {xvar xvarh} {
+        set var_x [expr {$edge + ($var_x2 - $var_x1) / 2}]
+        set geo [place $name$suffix $type [expr {$sign * $var_x}] $var_mid 0 {*}$var_params]
+        set vt [terminals $geo]
+        set v_top [dict get $vt top]
+        set v_bottom [dict get $vt bottom]
+        set v_len [expr {$v_top - $v_bottom}]
+        set vctrl_plate [list [expr {$v_bottom + $v_len * 10 / 100}] [expr {$v_top - $v_len * 10 / 100}]]
+        set vctrl_band [list [expr {($v_bottom + $v_top) / 2 - 200}] [expr {($v_bottom + $v_top) / 2 + 200}]]
+        set all {}
+        for {set k 0} {$k <= $tank(var_nf)} {incr k} { lappend all $k }
+        strap_strips $vt $all {*}$vctrl_plate
+        set var_left [expr {[strip_x $vt 0] - 32}]
+        set var_right [expr {[strip_x $vt $tank(var_nf)] + 32}]
+        rect metal2 $var_left [lindex $vctrl_plate 0] $var_right [lindex $vctrl_plate 1]
+        lappend var_outer $var_left $var_right
 
-    foreach where {top bottom} {
-        set xs {}
-        foreach pad [dict get $vt pads] {
-            lassign $pad f px py w
-            if {$w eq $where} { lappend xs $px; set gy($where) $py }
+        foreach where {top bottom} {
+            set xs {}
+            foreach pad [dict get $vt pads] {
+                lassign $pad f px py w
+                if {$w eq $where} { lappend xs $px; set gy($where) $py }
+            }
+            set gx1 [expr {[tcl::mathfunc::min {*}$xs] - 31}]
+            set gx2 [expr {[tcl::mathfunc::max {*}$xs] + 31}]
+            rect metal1 $gx1 [expr {$gy($where) - 23}] $gx2 [expr {$gy($where) + 23}]
+            foreach x [list [expr {$gx1 + 40}] [expr {$gx2 - 40}]] {
+                via 1 [expr {$x - 32}] [expr {$gy($where) - 32}] [expr {$x + 32}] [expr {$gy($where) + 32}]
+                via 2 [expr {$x - 40}] [expr {$gy($where) - 40}] [expr {$x + 40}] [expr {$gy($where) + 40}]
+            }
         }
-        set gx1 [expr {[tcl::mathfunc::min {*}$xs] - 31}]
-        set gx2 [expr {[tcl::mathfunc::max {*}$xs] + 31}]
-        rect metal1 $gx1 [expr {$gy($where) - 23}] $gx2 [expr {$gy($where) + 23}]
         foreach x [list [expr {$gx1 + 40}] [expr {$gx2 - 40}]] {
-            via 1 [expr {$x - 32}] [expr {$gy($where) - 32}] [expr {$x + 32}] [expr {$gy($where) + 32}]
-            via 2 [expr {$x - 40}] [expr {$gy($where) - 40}] [expr {$x + 40}] [expr {$gy($where) + 40}]
+            rect metal3 [expr {$x - 40}] [expr {$gy(bottom) - 40}] [expr {$x + 40}] [expr {$gy(top) + 40}]
         }
-    }
-    foreach x [list [expr {$gx1 + 40}] [expr {$gx2 - 40}]] {
-        rect metal3 [expr {$x - 40}] [expr {$gy(bottom) - 40}] [expr {$x + 40}] [expr {$gy(top) + 40}]
-    }
-    set gate_inner [expr {$sign < 0 ? $gx2 - 40 : $gx1 + 40}]
-    rect metal3 [expr {$sign * ($cap_outer - 200)}] [expr {$gy(top) - 40}] $gate_inner [expr {$gy(bottom) + 40}]
+        set gate_inner [expr {$sign < 0 ? $gx2 - 40 : $gx1 + 40}]
+        rect metal3 $sheet_from [expr {$gy(top) - 40}] $gate_inner [expr {$gy(bottom) + 40}]
+        set sheet_from [expr {$sign < 0 ? $gx1 + 40 : $gx2 - 40}]
 
-    # well to the vdd side rail
-    foreach ring [list [dict get $vt ring_top] [dict get $vt ring_bottom]] {
+        if {[llength $var_outer] == 2} { set first_x [expr {$sign * $var_x}] }
         set outer_end [expr {$sign < 0 ? [dict get $vt left] : [dict get $vt right]}]
-        set vx [expr {$outer_end + $sign * [um 0.6]}]
-        rect metal1 [expr {$sign * $var_x}] [expr {$ring - 23}] $vx [expr {$ring + 23}]
+        set edge [expr {abs($outer_end) + [um 2]}]
+    }
+
+    # wells to the vdd side rail, along the rings' top and bottom
+    set vx [expr {$outer_end + $sign * [um 0.6]}]
+    foreach ring [list [dict get $vt ring_top] [dict get $vt ring_bottom]] {
+        rect metal1 $first_x [expr {$ring - 23}] $vx [expr {$ring + 23}]
         via 1 [expr {$vx - 32}] [expr {$ring - 32}] [expr {$vx + 32}] [expr {$ring + 32}]
         rect metal2 [expr {$vx - 32}] [expr {$ring - 40}] [expr {$sign * $vdd_side_x}] [expr {$ring + 40}]
         via 2 [expr {$sign * $vdd_side_x - 150}] [expr {$ring - 40}] [expr {$sign * $vdd_side_x + 150}] [expr {$ring + 40}]
     }
+    set var_band($sign) $vctrl_band
+    set var_edges($sign) [list [tcl::mathfunc::min {*}$var_outer] [tcl::mathfunc::max {*}$var_outer]]
+    lassign $var_edges($sign) x1 x2
+    rect metal2 $x1 [lindex $vctrl_band 0] $x2 [lindex $vctrl_band 1]
 }
 rect metal2 [lindex $var_edges(-1) 1] [lindex $var_band(-1) 0] [lindex $var_edges(1) 0] [lindex $var_band(-1) 1]
 pin vctrl metal2 [expr {-$core_half}] [lindex $var_band(-1) 0] [lindex $var_edges(-1) 0] [lindex $var_band(-1) 1]
@@ -597,7 +634,9 @@ foreach sign {-1 1} {
     set vvar_end [lindex $ends [expr {$sign < 0 ? 0 : 1}]]
     lassign $gate_end ex1 ey1 ex2 ey2
     stack 1 3 [expr {$ex1 - 30}] [expr {$ey2 - 180}] [expr {$ex2 + 30}] [expr {$ey2 - 40}]
-    rect metal3 [expr {$ex1 - 30}] [expr {$ey2 - 180}] [expr {$ex2 + 30}] [expr {$coup_bottom + 200}]
+    rect metal3 [expr {$ex1 - 30}] [expr {$ey2 - 180}] [expr {$ex2 + 30}] [expr {$coup_plate_bottom + 200}]
+    set riser_inner($sign) [expr {$sign < 0 ? $ex2 + 30 : $ex1 - 30}]
+    set snake_inner($sign) [lindex [dict get $geo box] [expr {$sign < 0 ? 2 : 0}]]
     lassign $vvar_end vx1 vy1 vx2 vy2
     via 1 [expr {$vx1 - 30}] [expr {$vy1 + 40}] [expr {$vx2 + 30}] [expr {$vy1 + 180}]
     set vvar_y [list [expr {$vy1 - 200}] [expr {$vy1 - 40}]]
@@ -607,7 +646,56 @@ foreach sign {-1 1} {
 rect metal2 [expr {-$inner - 2 * $bias_half}] [lindex $vvar_y 0] [expr {$inner + 2 * $bias_half}] [lindex $vvar_y 1]
 pin vvar metal2 [expr {-$core_half}] [lindex $vvar_y 0] [expr {-$inner - 2 * $bias_half}] [lindex $vvar_y 1]
 set tail_top [expr {$bias_bottom - [um 33]}]
-set trunk_bottom $coup_bottom
+set trunk_bottom $coup_plate_bottom
+
+# ------------------------------------------------------------------------------
+# Gate reset
+# ------------------------------------------------------------------------------
+
+# Each reset sits between the axis and its gate riser, the series resistor
+# next to the riser and the switch inside it. The switches' gates meet on
+# metal3 across the axis, and the right one drops to the wake bypass.
+set reset_params  [list w $tank(reset_w) l $tank(reset_l) nf 1]
+set series_params [list l $tank(series_l)]
+set series_ends [dict get [generate sky130_fd_pr__res_high_po_0p35 $series_params] ends]
+lassign [lindex [lsort -integer -index 1 $series_ends] 0] - end_y1 - end_y2
+set reset_y [expr {$bias_y + ($end_y1 + $end_y2) / 2}]
+foreach sign {-1 1} {
+    set suffix [expr {$sign < 0 ? "p" : "n"}]
+    set series_x [expr {abs($snake_inner($sign)) - [um 3]}]
+    set switch_x [expr {$series_x - [um 3.5]}]
+
+    # series resistor, gate end up to the riser on metal3
+    set geo [place xseries$suffix sky130_fd_pr__res_high_po_0p35 [expr {$sign * $series_x}] $bias_y 0 \
+        {*}$series_params]
+    set ends [lsort -integer -index 1 [dict get $geo ends]]
+    lassign [lindex $ends 1] ex1 ey1 ex2 ey2
+    stack 1 3 [expr {$ex1 - 30}] [expr {$ey2 - 180}] [expr {$ex2 + 30}] [expr {$ey2 - 40}]
+    rect metal3 [expr {$sign < 0 ? $ex1 - 30 : $ex2 + 30}] [expr {$ey2 - 180}] $riser_inner($sign) [expr {$ey2 - 40}]
+    lassign [lindex $ends 0] rx1 ry1 rx2 ry2
+
+    # switch, outer strip to the resistor on metal1, inner strip to vvar
+    set geo [place xreset$suffix sky130_fd_pr__nfet_01v8 [expr {$sign * $switch_x}] $reset_y 0 {*}$reset_params]
+    set rt [terminals $geo]
+    set outer_strip [strip_x $rt [expr {$sign < 0 ? 0 : 1}]]
+    set inner_strip [strip_x $rt [expr {$sign < 0 ? 1 : 0}]]
+    rect metal1 $outer_strip [expr {$reset_y - 23}] [expr {$sign < 0 ? $rx1 : $rx2}] [expr {$reset_y + 23}]
+    via 1 [expr {$inner_strip - 32}] [expr {$reset_y - 60}] [expr {$inner_strip + 32}] [expr {$reset_y + 60}]
+    rect metal2 [expr {$inner_strip - 32}] [lindex $vvar_y 0] [expr {$inner_strip + 32}] [expr {$reset_y + 60}]
+    foreach pad [dict get $rt pads] {
+        lassign $pad f px py where
+        set wake_pad($sign,$where) [list $px $py]
+    }
+    lassign $wake_pad($sign,top) px py
+    lassign $wake_pad($sign,bottom) - py_bottom
+    set wake_col($sign) [expr {$px - $sign * [um 1.2]}]
+    rect metal1 $wake_col($sign) [expr {$py - 23}] $px [expr {$py + 23}]
+    rect metal1 $wake_col($sign) [expr {$py_bottom - 23}] $px [expr {$py_bottom + 23}]
+    rect metal1 [expr {$wake_col($sign) - 30}] [expr {$py_bottom - 23}] [expr {$wake_col($sign) + 30}] [expr {$py + 23}]
+    stack 1 3 [expr {$wake_col($sign) - 40}] [expr {$py - 40}] [expr {$wake_col($sign) + 40}] [expr {$py + 40}]
+}
+set reset_wake_y [lindex $wake_pad(1,top) 1]
+rect metal3 [expr {$wake_col(-1) - 40}] [expr {$reset_wake_y - 40}] [expr {$wake_col(1) + 40}] [expr {$reset_wake_y + 40}]
 
 # ------------------------------------------------------------------------------
 # Tank trunks
@@ -796,6 +884,17 @@ foreach side {top bottom} {
         [expr {[dict get $bt right] + [um 0.6]}] [expr {$wake_y($side) + 23}]
 }
 set wake_x [expr {[dict get $bt right] + [um 0.6]}]
+
+# wake up to the gate reset switches
+set wake_top $wake_y(top)
+set wake_pads {}
+foreach pad [dict get $bt pads] {
+    lassign $pad f px py where
+    if {$where eq "top"} { lappend wake_pads $px }
+}
+rect metal1 [expr {$wake_col(1) - 40}] [expr {$wake_top - 23}] [tcl::mathfunc::min {*}$wake_pads] [expr {$wake_top + 23}]
+stack 1 3 [expr {$wake_col(1) - 40}] [expr {$wake_top - 40}] [expr {$wake_col(1) + 40}] [expr {$wake_top + 40}]
+rect metal3 [expr {$wake_col(1) - 40}] [expr {$wake_top - 40}] [expr {$wake_col(1) + 40}] $reset_wake_y
 rect metal1 [expr {$wake_x - 60}] [expr {$wake_y(bottom) - 23}] $wake_x [expr {$wake_y(top) + 23}]
 set strap [lindex $gate_strap_x 1]
 stack 2 4 $bl [lindex $gate_band 0] [expr {$bl + 160}] [lindex $gate_band 1]
