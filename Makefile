@@ -41,7 +41,7 @@ layout:
 # capacitance through the core's extracted key
 extract: layout
 	rm -f build/extracted/core.spice build/extracted/core_merged.spice
-	signoff extract signoff/nattankvco_core.toml core
+	signoff extract signoff/nattankvco_core.toml core -D core_extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # picture of the drawn core
