@@ -59,9 +59,10 @@ low-threshold varactor next to the coupling MIM and a standard one outside
 it, joined to the coupling MIM's bottom plate by metal3 sheets. The gate
 reset of each side (switch and 2.1 um series resistor) sits between the axis
 and the gate riser of its bias resistor, and the two switch gates meet on
-metal3 across the axis and drop to wake at the bypass. The
-tap leaves the tail on metal4 and rises to the top edge on metal5 along the
-axis. The bank switches' sources reach the vss rail through metal3 risers
+metal3 across the axis and drop to wake at the bypass.
+
+The tap leaves the tail on metal4 and rises to the top edge on metal5 along
+the axis. The bank switches' sources reach the vss rail through metal3 risers
 near both edges, and metal3 rails along both edges carry vdd from the bottom
 rail up to the varactor wells and the bank pull-ups.
 
@@ -210,23 +211,24 @@ the gates named ``xcore.xtank_gatep``. Under signoff it ran into the
 (1742 s of CPU) and measured with ``python3 -m measure.oscillation``.
 
 The extracted core runs about eight times slower than the schematic, so
-finger count alone cannot meet the budgets. The bins of the kit's models end
-at 7 um a finger, and the tail alone then needs at least 129 fingers. Merging
+finger count alone cannot meet the budgets. The present drawing extracts 250
+transistors, of which the tail holds 190. Merging
 the parallel fingers of each device in the extracted netlist (signoff's
 ``extracted`` key) would bring the core back to about 20 transistors.
 
 7 Extracted capacitance
 =======================
 
-On the present drawing, ``signoff extract signoff/nattankvco_core.toml core``
-gives 185 fF of extracted capacitance on tankp and 190 fF on tankn, 182 fF on
-each varactor gate (76 fF of it to vctrl) and 46 fF between the tank nodes.
+On the present drawing, the capacitors of ``build/extracted/core.spice``
+(written by ``signoff extract signoff/nattankvco_core.toml core``) sum to
+185 fF on tankp and 190 fF on tankn, 182 fF on each varactor gate (76 fF of
+it to vctrl) and 46 fF between the tank nodes.
 The fixed MIM (``tank(fixed_w)`` and ``tank(fixed_l)`` in the script) is the
 part that is trimmed to absorb this wiring.
 
 On the earlier drawing the extracted tank nodes carried about 225 fF of
-wiring each, where the schematic estimated 25 fF. The largest parts are listed below, from
-``build/extracted/core.spice``.
+wiring each, where the schematic estimated 25 fF. The largest parts of that
+netlist are listed below.
 
 =================================  ========  ==============================================
 Between                            fF        Source
