@@ -52,14 +52,14 @@ layout-png: layout
 tail-sweep:
 	$(PYTHON) scripts/tail_sweep.py --out doc/tail_sweep.rst --plot doc/tail_sweep.png
 
-# budgets at the corner crossings, on the schematic
+# budgets at the corner crossings, on the extracted core
 CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ss_cold_low_passives_high_supply,ff_hot_high_passives,ff_hot_high_passives_low_supply
-crossings:
+crossings: extract
 	$(PYTHON) scripts/sweep.py --title "corner crossings" --corners $(CROSSINGS) \
 	  --benches pdown,osc,tuning --out build/sweeps/crossings --doc doc/crossings.rst
 
-# budgets in ten mismatch samples at the outer corners, on the schematic
-mismatch:
+# budgets in ten mismatch samples at the outer corners, on the extracted core
+mismatch: extract
 	$(PYTHON) scripts/sweep.py --title "mismatch at the outer corners" --corners ss_cold,ff_hot \
 	  --benches osc,tuning --samples 10 --out build/sweeps/mismatch --doc doc/mismatch.rst
 

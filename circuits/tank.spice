@@ -60,14 +60,15 @@ xseriesn  gaten   resetn vss sky130_fd_pr__res_high_po_0p35 l=2.1
 * Band bank
 * ------------------------------------------------------------------------------
 
-* Each bit switches unit MIMs of 5.55 um from each tank node to vss, one unit
-* for bit 0, two for bit 1 and four for bit 2, so the steps are binary. An
+* Each bit switches unit MIMs of 5.85 um from each tank node to vss, one unit
+* for bit 0, two for bit 1 and four for bit 2, so the steps are binary. The
+* unit grew from 5.55 um once the extracted wiring had narrowed the range. An
 * off bit's plate is held at vdd by a weak pfet, so the switch stays off
 * through the swing.
 
 * bit 0, 16 um of switch a unit, on-state Q about 21 at 2.44 GHz
-xc0p    tankp plate0p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc0n    tankn plate0n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc0p    tankp plate0p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc0n    tankn plate0n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 xsw0p   plate0p b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
 +       ad=4.64 as=4.64 pd=16.58 ps=16.58
 xsw0n   plate0n b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
@@ -78,10 +79,10 @@ xup0n   plate0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * bit 1
-xc1ap   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc1bp   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc1an   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc1bn   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc1ap   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc1bp   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc1an   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc1bn   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 xsw1p   plate1p b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
 +       ad=4.64 as=9.28 pd=0.58 ps=33.16
 xsw1n   plate1n b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
@@ -92,14 +93,14 @@ xup1n   plate1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 +       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
 * bit 2
-xc2ap   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2bp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2cp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2dp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2an   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2bn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2cn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xc2dn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xc2ap   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2bp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2cp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2dp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2an   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2bn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2cn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xc2dn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 xsw2p   plate2p b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
 +       ad=9.28 as=13.92 pd=1.16 ps=33.74
 xsw2n   plate2n b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
@@ -114,8 +115,8 @@ xup2n   plate2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 * ------------------------------------------------------------------------------
 
 * Differential MIM that places band 0 at 0.3 V above 2503.5 MHz at ss_cold
-* and band 7 at 1.5 V under 2380 MHz at ff_hot. It is the part that shrinks
-* to absorb the drawn core's wiring.
-xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=23.75
+* and band 7 at 1.5 V under 2380 MHz at ff_hot on the extracted core. It was
+* cut from 23.75 um to absorb the drawn core's wiring, about 190 fF a node.
+xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20.9
 
 .ends tank

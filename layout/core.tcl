@@ -37,7 +37,7 @@ set tank(bias_l)     2000
 set tank(reset_w)    3
 set tank(reset_l)    0.15
 set tank(series_l)   2.1
-set tank(unit)       5.55
+set tank(unit)       5.85
 set tank(pullup_w)   0.42
 set tank(pullup_l)   1
 # bank bits, lsb first: unit MIMs, switch width, switch fingers
@@ -46,7 +46,7 @@ set tank(bits)       {{1 16 1} {2 32 2} {4 64 4}}
 # The fixed MIM shrinks after extraction to absorb the drawn core's wiring on
 # the tank nodes and put the bands back in place.
 set tank(fixed_w)    20
-set tank(fixed_l)    23.75
+set tank(fixed_l)    20.9
 
 # ------------------------------------------------------------------------------
 # Floorplan

@@ -120,7 +120,7 @@ benches simulate is Magic's netlist with its parallel fingers merged into one
 instance each by `scripts/merge_fingers.py`, named by the core's `extracted`
 key, so signoff holds it to the schematic and to Magic's capacitance.
 
-Two make targets run outside CI on the schematic and record their results,
+Two make targets run outside CI on the extracted core and record their results,
 failures included: `make crossings` runs the pdown, osc and tuning benches at
 the corner crossings and writes `doc/crossings.rst`, and `make mismatch` runs
 the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
