@@ -50,7 +50,7 @@ The tank nodes run as two metal4 trunks, 2.4 um wide, at x = -14 um (tankp)
 and x = 14 um (tankn) from the top edge down to the coupling MIMs. Every MIM
 top plate that belongs to a tank node is joined to its trunk on metal4.
 
-Each bank row holds the unit MIMs of one bit (four, two and one of 5.55 um
+Each bank row holds the unit MIMs of one bit (four, two and one of 5.85 um
 a side) in a line from the trunk outwards, then the switch and the pull-up.
 The units' top plates rise on metal4 to a bus above the row that meets the
 trunk, because a straight strap would cross the bottom-plate straps of the

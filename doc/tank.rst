@@ -45,13 +45,13 @@ xvarp           pfet_01v8_lvt, 6 x 50 x     low-threshold varactor
 xvarhp          pfet_01v8, 6 x 50 x 0.35 um standard varactor
 xcoupp          MIM 28.8 x 28.8 um          coupling, 1.68 pF at tt
 xbiasp          res_high_po_0p35, l 2000 um gate bias, 2 MOhm
-xc0p            MIM 5.55 x 5.55 um          bit 0, one unit
-xc1ap, xc1bp    MIM 5.55 x 5.55 um each     bit 1, two units
-xc2ap to xc2dp  MIM 5.55 x 5.55 um each     bit 2, four units
+xc0p            MIM 5.85 x 5.85 um          bit 0, one unit
+xc1ap, xc1bp    MIM 5.85 x 5.85 um each     bit 1, two units
+xc2ap to xc2dp  MIM 5.85 x 5.85 um each     bit 2, four units
 xsw0p to xsw2p  nfet_01v8, 16, 32, 64 um,   bank switches
                 l 0.15 um, 1, 2, 4 fingers
 xup0p to xup2p  pfet_01v8, 0.42 x 1 um      off-state plate pull-ups
-xfixed          MIM 20 x 23.75 um           fixed, differential, 0.96 pF
+xfixed          MIM 20 x 20.9 um            fixed, differential, about 0.85 pF
 ==============  ==========================  =====================================
 
 The tank holds 44 MOS fingers: 24 in the varactors, 14 in the switches and 6
@@ -171,16 +171,50 @@ the fastest cases at the bottom of the range. Band 7 at 1.5 V reads 2384.4 and
 is covered with 15.6 and 10.2 MHz to spare instead of 20. These two edge
 figures are not met at these crossings.
 
-4 Room for extraction
-=====================
+4 Re-centring on the extracted core
+===================================
 
-The drawn core's wiring adds capacitance from each tank node to ground, in
-place of the 25 fF a side that ``circuits/core.spice`` estimates. Each 10 fF a
-side is matched by 5 fF less of the fixed MIM, about 2.5 um2, or 0.125 um off
-its 23.75 um side at a width of 20 um. The fixed MIM holds about 0.96 pF, so
-it can absorb up to about 1.9 pF a side before it is gone. The band edges
-keep 5 to 10 MHz to their budgets (section 3.1), so the re-centred core needs
-the same three edge figures checked again.
+The figures of sections 2 and 3 come from the schematic with unit MIMs of
+5.55 um and a fixed MIM of 20 by 23.75 um. The drawn core adds about 185 to
+190 fF of wiring to each tank node and 46 fF between them (the layout
+document), and on the extracted core band 4 at 0.9 V fell from 2427.6 to
+2342.5 MHz at tt. The fixed parasitics also narrowed the range: band 0 at
+0.3 V over band 7 at 1.5 V went from 1.169 to 1.148 at tt, against the 1.162
+that the two edge budgets need with the corners' spread. The unit MIM
+therefore grew to 5.85 um (11 % more bank range) and the fixed MIM shrank to
+20 by 20.9 um. The schematic carries the same sizes, as LVS requires, so it
+now runs about 4 % above the extracted core.
+
+The table below gives the tuning bench on the extracted core with these
+sizes, from ``signoff sim signoff/nattankvco.toml tuning --corner CORNER``
+(merged extraction of ``make extract``, coil, buffer and bias on their
+schematics).
+
+=====================================  =======  =======  =======  ==========
+Figure                                 tt       ss_cold  ff_hot   Budget
+=====================================  =======  =======  =======  ==========
+Least span (MHz)                       184.4    167.1    188.3    >= 160
+Largest step (MHz)                     37.3     37.3     37.1     <= span
+                                                                  - 123.5
+Band 0 at 0.3 V (MHz)                  2635.9   2524.1   2744.1   >= 2503.5
+                                                                  at ss_cold
+Band 7 at 1.5 V (MHz)                  2256.5   2157.2   2369.7   <= 2380
+                                                                  at ff_hot
+Band 4 at 0.9 V (MHz)                  2423.8   2352.5   2500.2   2420 to
+                                                                  2463.5 at
+                                                                  tt
+Coverage margin (MHz)                  54.1     40.6     30.3     >= 20
+Covering band                          3        0        7
+Kvco at the channel (MHz/V)            258.6    266.9    239.1    <= 300
+Peak Vgs (V)                           1.727    1.760    1.712    <= 1.98
+Least amplitude (V peak)               1.181    1.199    1.233    >= 0.7
+Least buffer swing (mVpp)              1134     1241     1038     >= 300
+Folds                                  0        0        0        0
+CPU time of the run (s)                410      384      376      <= 480
+=====================================  =======  =======  =======  ==========
+
+Every budget is met at the three corners on the extracted core. Band 4 at
+0.9 V at tt keeps 3.8 MHz to its lower budget and band 7 at ff_hot 10.3 MHz.
 
 5 Tuning bench
 ==============
