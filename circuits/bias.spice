@@ -128,8 +128,12 @@ xbo_pd  bo_g   wakeb vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1  as=0.29
 * vboost, which equals vbp during the pulse and vdd outside it, so it neither
 * slows vbp nor draws current while running. One switch joins it to vvar, so
 * that vvar does not jump when the pulse ends.
+* The copy's resistor must be rescaled whenever xvar_r changes. Its length is
+* set with vboost at vbp, where it lands the copy -0.8 mV (tt), +4.4 mV
+* (ss_cold) and -5.8 mV (ff_hot) from vvar. The wide resistor spreads
+* differently from the narrow one over the corners.
 xvr_p   vr_d   vboost vdd  vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 as=24.36  ad=23.2   ps=183.28 pd=174.88
-xvr_r   vr_d   vss   vss       sky130_fd_pr__res_high_po_5p73 l=3.45
+xvr_r   vr_d   vss   vss       sky130_fd_pr__res_high_po_5p73 l=1.35
 xvr_s   vvar   wake  vr_d  vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4  as=4.35   ad=2.9    ps=31.74  pd=21.16
 
 .ends bias

@@ -370,3 +370,68 @@ tuning`` at each corner are in the tank document, section 3. Band 4 at 0.9 V
 at tt, band 0 at 0.3 V at ss_cold and band 7 at 1.5 V at ff_hot each keep 5 to
 10 MHz to their budgets, because the corners move the tank by about 5 % each
 way, mostly through the MIM's capacitance.
+
+14 Wake-up frequency after the tank resize
+-------------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml osc --corner CORNER
+--schematic --samples 0`` once the tank was resized (section 13). The start-up
+run sat 0.896 % (tt), 0.775 % (ss_cold) and 0.687 % (ff_hot) above the settled
+run in frequency for the whole run, and 3.50 % above it in amplitude at
+ff_hot.
+
+Cause: the copy of the vvar leg that holds vvar during the wake pulse kept
+its resistor of l=3.45, scaled from the 17 kOhm vvar resistor of the first
+cut, when xvar_r went to 9.6 um. During the pulse it held vvar near 0.21 V
+against 0.12 V while running, so the gates were reset about 90 mV high. With
+the gate means saved in scratch copies of the start-up run at tt, vvar read
+216 mV over the last 10 ns of the pulse, and both gates ended near 220 mV
+against 125 mV.
+
+The attempts were these:
+
+1. The copy's resistor set to 1.55 um against the vvar leg with the bias
+   block alone. The error fell to 0.144 % (tt) and 0.148 % (ss_cold). In the
+   whole circuit vvar still read 131 mV during the pulse, because with the
+   bias block alone vboost settles 9 mV above vbp, where the trim amplifier
+   holds it within 1 mV in the whole circuit.
+2. The copy's pfet with 2 um fingers like xvar_p. This moved the level but
+   kept the same spread of about 12 mV between ss_cold and ff_hot, which comes
+   from the wide resistor against the narrow one.
+
+Fix: the copy's resistor is 1.35 um long, set with the copy's gate at vbp.
+The copy then lands -0.8 mV (tt), +4.4 mV (ss_cold) and -5.8 mV (ff_hot)
+from vvar. The table below gives the osc bench with it.
+
+==============  =========  ===========  ============  ========  =======  =========
+Corner          t90 ns     Amplitude %  Frequency %   Offset    Vpk V    MHz
+                                                      mV
+==============  =========  ===========  ============  ========  =======  =========
+tt              50.70      0.912        0.0613        8.26      1.3488   2425.3
+ss_cold         52.58      0.652        0.0749        2.37      1.3827   2348.7
+ff_hot          57.11      2.577        0.0642        6.89      1.3740   2514.6
+tt, 10 samples  42.8-46.4  0.12-1.69    0.059-0.152   7.7-9.1   1.331+   2424-2428
+==============  =========  ===========  ============  ========  =======  =========
+
+The lines for single corners come from ``signoff sim signoff/nattankvco.toml
+osc --corner CORNER --schematic --samples 0``, and the mismatch line from
+``signoff sim signoff/nattankvco.toml osc --corner tt --schematic`` with its
+10 samples. The offset is the settled run's gate mean against vvar. The
+amplitude at ff_hot keeps only 0.4 % to its limit of 3 %. Three of the ten
+samples miss 0.1 % in frequency (0.1104, 0.1110 and 0.1521 %), so the row
+wake_frequency_mismatch is not met.
+
+The rest of the frequency distance has two causes, both seen in the scratch
+runs of attempt 1 at tt. First, the wake chain takes about 25 ns to turn the
+tail on (vbn rises for about 10 ns, then the boost slews the 13 pF tail gate
+for about 18 ns), so the swing reaches full amplitude only 10 to 12 ns before
+the pulse ends. Its growth draws inversion charge from vctrl through the
+10 kOhm of the loop filter, and vctrl was still 63 mV below its level when the
+reset opened. As vctrl recovers with a time constant of about 20 ns, it lifts
+the floating gates by about 14 mV. The settled run carries the same effect at
+a smaller size (its gates rise about 7 mV after its own growth), which is most
+of its 8 mV offset. Second, the reset opens at an arbitrary phase of the swing
+and cuts about 225 uA of peak current in each 2 kOhm resistor, which leaves the
+two gates up to 5 mV apart. Both could be reduced by a tail that turns on
+sooner within the pulse, or by a reset that fades out over several cycles
+while the vvar copy is still joined.
