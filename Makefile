@@ -7,6 +7,7 @@ CONFIGS = signoff/nattankvco.toml signoff/nattankvco_core.toml
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+JOBS ?= 6
 
 .PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
 
@@ -56,12 +57,12 @@ tail-sweep:
 CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ss_cold_low_passives_high_supply,ff_hot_high_passives,ff_hot_high_passives_low_supply
 crossings: extract
 	$(PYTHON) scripts/sweep.py --title "corner crossings" --corners $(CROSSINGS) \
-	  --benches pdown,osc,tuning --out build/sweeps/crossings --doc doc/crossings.rst
+	  --benches pdown,osc,tuning --jobs $(JOBS) --out build/sweeps/crossings --doc doc/crossings.rst
 
 # budgets in ten mismatch samples at the outer corners, on the extracted core
 mismatch: extract
 	$(PYTHON) scripts/sweep.py --title "mismatch at the outer corners" --corners ss_cold,ff_hot \
-	  --benches osc,tuning --samples 10 --out build/sweeps/mismatch --doc doc/mismatch.rst
+	  --benches osc,tuning --samples 10 --jobs $(JOBS) --out build/sweeps/mismatch --doc doc/mismatch.rst
 
 clean:
 	rm -rf build
