@@ -112,3 +112,53 @@ with its filter. Devices of the buffer, the bias block, the coil and the
 harness, which stay schematics, are grouped by the instance that holds them.
 A core device with no role or two, a role that no device holds, and a device
 of the noise run with no group each stop the bench.
+
+7 Varactors of two thresholds
+-----------------------------
+
+The plan's sections 2 and 3 use pfet_01v8 inversion-mode varactors. Each
+varactor gate now carries one pfet_01v8_lvt and one pfet_01v8, each 6 fingers
+of 50 um by 0.35 um, with source and drain on vctrl and the n-well on vdd.
+With the standard device alone the middle of the C-V transition sat near
+Vctrl 1.2 V at tt, so band 4 at 0.9 V could not be centred while both edge
+budgets held, and a lower vvar would have raised the peak Vgs on the cold
+crossing to about 1.99 V. The low-threshold device alone gave 349 MHz/V and a
+flat end at ss_cold or ff_hot. The two transitions lie about 0.45 V apart,
+and their sum rises over the whole window at every corner. The coupling MIM
+is 28.8 um square, about the inverted varactor's capacitance, so the gate
+follows about half the swing at Vctrl 1.5 V, and vvar is 0.12 V. The design
+failures, section 13, hold the attempts.
+
+8 Gate reset and boost trim during wake
+---------------------------------------
+
+The plan's section 3 restores the varactor gates to vvar before the wake
+pulse ends. While wake is high each gate is tied to vvar through 2 kOhm and
+an nfet of 3 um, and a copy of the vvar leg at 80 times its current, mirrored
+from vboost, holds vvar against the gates' charge. The boost leg keeps a
+fixed sink at 95 % of its target, and a small amplifier with a low-threshold
+pfet pair trims a second sink until vboost equals vbp. Both act only during
+the pulse and draw nothing while running or in power-down. The design
+failures, sections 11, 12 and 18, hold the attempts and the open points: the
+reset nfet conducts a little when the gate swings below vss, and the trim
+amplifier's loop has no stability bench of its own.
+
+9 Tank re-centred on the extracted core
+---------------------------------------
+
+The drawn core adds about 185 to 190 fF to each tank node and narrows the
+tuning range. The bank's unit MIM grew from 5.55 to 5.85 um and the fixed MIM
+shrank from 20 by 23.75 um to 20 by 20.9 um, so the edge budgets and band 4
+at 0.9 V hold on the extracted core. The schematic carries the same sizes, as
+LVS requires, and therefore runs about 4 % high. The crossings and mismatch
+sweeps run on the extracted core for that reason (the tank document,
+section 4).
+
+10 Varactor gates named at the core
+-----------------------------------
+
+The tank's ports gain gatep and gaten, and the core names these nets at its
+own level. The benches start and probe the gates as xcore.gatep and
+xcore.gaten, which is the same path in the schematic and in the extracted
+netlist, because signoff renames inner nets only below an instance that the
+deck itself places.
