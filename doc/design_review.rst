@@ -151,8 +151,9 @@ V1  Band coverage held by luck: 5.55 MHz at          high      Tank resized for 
     29 to 42 MHz, the C-V transition at the top of             123.5 MHz, edge budgets at the corners and       every corner; the crossings sweep
     the window                                                 Kvco at most 300 MHz/V                           (``make crossings``)
 V2  Start-up copy at 91.0 % of the settled copy at   high      Start-up and settled transients of one netlist   project row wake_settling at every corner, and
-    ss_cold and 101.7 % at ff_hot, so t90 passed by            in one run, with the wake-up landing on the      wake_settling_mismatch across ten samples at tt
-    one point                                                  settled amplitude                                (osc bench, measure/wake.py and its tests)
+    ss_cold and 101.7 % at ff_hot, so t90 passed by            in one run; a trim amplifier lands the boost     wake_settling_mismatch across ten samples at tt
+    one point                                                  node on vbp during the pulse (plan changes,      (osc bench, measure/wake.py and its tests); the
+                                                               section 8)                                       trim loop's stability is pending
 V3  The coil follows temperature but not the metal   medium    Every metal resistance of the coil scales with   coil bench at each corner (Tank coil model,
     corner                                                     the corner's met5 sheet resistance rm5           section 2.6); crossing ff_hot_high_passives
 V4  The extracted core numbers each finger as a      high      Noise sources grouped by model and nets from     tests/test_netlist.py; pnoise bench on the
@@ -184,9 +185,10 @@ D2  Low-resistance passives at -40 C raise the       high      Coupling divider 
     swing and the peak Vgs to about 2.10 V                     resistance crossing, coil on the corner's        crossing_varactor_gate_stress at
                                                                metal                                            ss_cold_low_passives and
                                                                                                                 ss_cold_low_passives_high_supply
-D3  Varactor gates recover through megohms for       medium    Gates tied to vvar while the wake pulse is       project rows wake_frequency and
-    microseconds after wake, so the start-up                   high                                             wake_frequency_mismatch
-    frequency sits 6 to 26 MHz high
+D3  Varactor gates recover through megohms for       medium    Gates tied to vvar through 2 kOhm and a switch   project row wake_frequency at every corner;
+    microseconds after wake, so the start-up                   while the wake pulse is high, vvar held by a     wake_frequency_mismatch pending, 3 of 10
+    frequency sits 6 to 26 MHz high                            copy of its leg (plan changes, section 8)        samples over 0.1 % (design failures, section
+                                                                                                                18); the reset switch's leakage is pending
 D4  Two copies in one netlist get two mismatch       medium    Start-up and settled transients of one netlist   osc bench; rows amplitude_mismatch,
     draws                                                      in one ngspice run                               symmetry_duty, symmetry_amplitude and the wake
                                                                                                                 rows across mismatch
