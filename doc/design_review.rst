@@ -196,3 +196,36 @@ D5  CI after extraction does not close at the        medium    CPU budget a benc
     first cut's packing                                        first, and parallel fingers merged through
                                                                signoff's extracted key
 ==  ===============================================  ========  ===============================================  ===============================================
+
+9 Review of the plan changes after drawing
+------------------------------------------
+
+The plan changes of this step (merged-finger extraction, noise groups,
+varactors of two thresholds, the wake reset and boost trim, the re-centring
+and the gate names) were read, with the specification and the plan alone, by
+a reviewer who had no part in them. The reviewer worked the cases below by
+hand, with no simulation. The table below lists each finding and what covers
+it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+E1  Varactor fingers of 50 um carry about 48 Ohm of  high      Fingers of 5 um or less, contacted at both       pending as varactor_gate_resistance; no bench
+    gate poly a side, a branch Q near 1.6 and a                ends, with the estimated gate resistance in      sees it, since the kit's models hold no gate
+    tank Q near 4, which no bench sees                         the netlists and a branch Q row                  resistance and extraction is capacitance only
+E2  The off reset nfet conducts when the gate swings high      A reset switch that stays off with a terminal    pending as reset_switch_leakage (design
+    to about -0.46 V at Vctrl 0.3 V, pumping the               at -0.5 V, and a bench of the gate's average     failures, section 12: 72 nA at ff_hot in a sine
+    gate mean over microseconds                                current                                          test)
+E3  The core's schematic carries no wire loads, so   medium    Wire loads from the extraction on the            the benches and sweeps run on the extracted
+    it runs about 4 % high against the extracted               schematic, or every figure taken on the          core (plan changes, section 9); the model is
+    core                                                       extracted core                                   not built yet
+E4  CPU of the longest configuration near 200        medium    Time one extracted CI run, cut bench cost        README section 6 (CI wall time and each bench's
+    minutes at a 1.35 slowdown                                                                                  CPU time); osc_cpu_budget pending
+E5  The boost trim amplifier is a feedback loop      medium    A loop-gain bench with its phase margin at       pending as trim_amplifier_stability; its
+    with no stability bench                                    every corner                                     settling is seen in wake_settling at every
+                                                                                                                corner
+E6  gatep and gaten are not ports, so the extracted  low       Named nets that are not ports, checked present   the benches start and read xcore.gatep on the
+    net might lose its name                                                                                     extracted core (osc and tuning at every corner)
+E7  The gate bias resistors act through Kvco, which  low       Count them as a frequency-noise term             pnoise bench prints varactor_bias_fm, added to
+    a tank injection misses                                                                                     the total
+==  ===============================================  ========  ===============================================  ===============================================
