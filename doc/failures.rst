@@ -217,8 +217,8 @@ gate-bias resistors now extract at 1999.9 um and the filter resistor at
 10 Frequency low on the extracted core
 --------------------------------------
 
-Seen in: the osc deck at tt on the extracted core (section 6 of
-``doc/layout.rst``), which gave 2363.1 MHz at band 4 and Vctrl 0.9 V against
+Seen in: the osc deck at tt on the extracted core (the layout document,
+section 6), which gave 2363.1 MHz at band 4 and Vctrl 0.9 V against
 2461.9 MHz on the schematic. The row function_typical needs 2400 to
 2483.5 MHz.
 
@@ -228,11 +228,8 @@ and about 108 fF across each coupling MIM, where Magic counts metal4 over
 metal3 inside the capacitor. The varactor gates gain about 66 fF to vctrl,
 vss and vdd, which raises the varactor branch's minimum.
 
-Fix: not made yet. The tank must be retuned on the extracted core (about
-110 fF less differential capacitance brings band 4 back to 2462 MHz).
-Writing the coupling MIMs with their tank node first would put their bottom
-plates, and the plate's substrate load, on the tank node instead of the
-varactor gate.
+Fix: see section 19, where the resized tank was re-centred on the extracted
+core.
 
 11 Start-up run away from the settled run
 -----------------------------------------
@@ -495,3 +492,48 @@ and cuts about 225 uA of peak current in each 2 kOhm resistor, which leaves the
 two gates up to 5 mV apart. Both could be reduced by a tail that turns on
 sooner within the pulse, or by a reset that fades out over several cycles
 while the vvar copy is still joined.
+
+19 Band range narrowed by the extracted wiring
+----------------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml tuning --corner CORNER`` on the
+extracted core of the resized tank, at tt, ss_cold and ff_hot. Band 4 at
+0.9 V read 2342.5 MHz at tt against 2427.6 MHz on the schematic, and at
+ss_cold no band held the channel's centre, so the summary stopped.
+
+Cause: the drawn core adds about 185 to 190 fF to each tank node and 46 fF
+between them. Besides lowering every band by about 4 %, these fixed loads
+narrowed the range: band 0 at 0.3 V over band 7 at 1.5 V fell from 1.169 to
+1.148 at tt, while the edge budgets at ss_cold and ff_hot need about 1.162.
+
+The attempts were these:
+
+1. The fixed MIM alone, cut from 23.75 to 21.1 um, would have brought band 4
+   back but, by the range above, left either band 0 at ss_cold under
+   2503.5 MHz or band 7 at ff_hot over 2380 MHz (hand estimate from the
+   extracted run at tt).
+2. The fixed MIM at 21.1 um with bank units of 5.85 um in place of 5.55 um.
+   Band 0 at ss_cold read 2515.5 MHz and band 7 at ff_hot 2363.9 MHz, both
+   inside their budgets, but band 4 at 0.9 V at tt read 2417.1 MHz against
+   2420 MHz and the osc bench gave 2406.1 MHz.
+
+Fix: the fixed MIM at 20.9 um with the 5.85 um units. The figures of every
+corner are in the tank document, section 4: band 4 at 0.9 V at tt reads
+2423.8 MHz, band 0 at 0.3 V at ss_cold 2524.1 MHz and band 7 at 1.5 V at
+ff_hot 2369.7 MHz.
+
+20 A circuit fault that cannot reach the drawn core
+---------------------------------------------------
+
+Seen in: reading the fault tail_filter_units against the extracted benches.
+Its patch slips the tail's hold capacitors in ``circuits/tail.spice``, but
+the benches simulate the merged extraction of the drawn core, which the
+patch does not change, so the startup row cannot see it. Drawing the slip in
+``layout/core.tcl`` would need four hold capacitors of 111 um a side, which
+the floorplan cannot take.
+
+Fix: the fault stays in the configuration and is listed as a miss in
+``signoff/pending``. A second circuit fault, boost_diode_units, slips the
+boost diode of the bias block, which stays a schematic. In a scratch copy at
+tt the row wake_settling read 114 % against at most 3 %, so it catches it.
+
