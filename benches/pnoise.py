@@ -85,14 +85,18 @@ def preamble(title, tune=0.9):
     ])
 
 
-def listing_deck():
-    return preamble("pnoise bench: flattened listing") + """
-* same sources as the noise run, so both list the same devices
+# Noise inputs and the coil alone, for its parallel loss. The listing run
+# holds them too, so that both runs list the same devices.
+NOISE_SOURCES = """
 itank xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 itap  0 xvco.xdut.tap dc 0 ac 1
 xcoilalone coilp coiln coiltap 0 coil
 icoil coiln coilp dc 0 ac 1
+"""
 
+
+def listing_deck():
+    return preamble("pnoise bench: flattened listing") + NOISE_SOURCES + """
 .control
 set width=100000
 listing e
@@ -103,14 +107,7 @@ quit
 
 
 def noise_deck(gate):
-    return preamble("pnoise bench: noise densities and coil loss") + """
-itank xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
-itap  0 xvco.xdut.tap dc 0 ac 1
-
-* coil alone, for its parallel loss
-xcoilalone coilp coiln coiltap 0 coil
-icoil coiln coilp dc 0 ac 1
-
+    return preamble("pnoise bench: noise densities and coil loss") + NOISE_SOURCES + """
 .control
 set num_threads=1
 set wr_singlescale
