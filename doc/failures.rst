@@ -537,3 +537,19 @@ Fix: the fault stays in the configuration and is listed as a miss in
 boost diode of the bias block, which stays a schematic. In a scratch copy at
 tt the row wake_settling read 114 % against at most 3 %, so it catches it.
 
+
+21 No start-up margin with hot, high-resistance passives
+--------------------------------------------------------
+
+Seen in: ``make crossings`` (the corner crossings record), at
+ff_hot_high_passives and ff_hot_high_passives_low_supply on the extracted
+core. The settled run ended at 0.713 V and 0.654 V while still moving, t90
+was not reached, and the tuning bench's band 7 at 1.5 V ran at about 1 mV.
+
+Cause: the coil follows the corner's metal, so with high passives at 85 C
+its Q falls to 7.48 and its parallel resistance to 350 Ohm, against 463 Ohm
+at tt. With the pair's gm reduced by the heat, gm Rp / 2 falls near one,
+which finding B4 of the design review foresaw for ff_hot in band 0. No
+attempt was made in this step; the case stands in the pending list as
+crossing_hot_high_passives, and the pair's width or the tail current must
+grow for it.
