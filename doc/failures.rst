@@ -548,8 +548,9 @@ was not reached, and the tuning bench's band 7 at 1.5 V ran at about 1 mV.
 
 Cause: the coil follows the corner's metal, so with high passives at 85 C
 its Q falls to 7.48 and its parallel resistance to 350 Ohm, against 463 Ohm
-at tt. With the pair's gm reduced by the heat, gm Rp / 2 falls near one,
-which finding B4 of the design review foresaw for ff_hot in band 0. No
+at tt. With the pair's gm also lower when hot, the start-up margin
+gm Rp / 2 (not computed here) runs out, as finding B4 of the design review
+foresaw for ff_hot in band 0. No
 attempt was made in this step; the case stands in the pending list as
 crossing_hot_high_passives, and the pair's width or the tail current must
 grow for it.
