@@ -29,33 +29,63 @@ b2 b1 b0 ----------------[tank: 3-bit MIM bank, nfet switches]--tankp ----------
 The table below gives each row's worst figure over the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and, for the
 mismatch rows, over ten fixed-seed samples at tt. Every figure is from the
-schematic, as printed by `signoff run signoff/nattankvco.toml` and
-`signoff run signoff/nattankvco_core.toml` in the CI run of `.ci/run` on a
-clean clone. Rows that are not met stand in `signoff/pending` with their
-reason. The phase noise is an estimate from .noise densities at the bias point
-and a 16-phase ISF from charge injection, which ignores cyclostationary noise.
+extracted core (the merged extraction of the drawn core) with the coil model,
+the buffer and the bias block on their schematics, except coil_q (the coil
+model alone) and power, which the specification sets on the schematic but
+which was taken here on the extracted core as well. They were printed by
+`signoff run signoff/nattankvco.toml` and `signoff run
+signoff/nattankvco_core.toml` in one run of `.ci/run` on a clean clone of
+commit 3bb5013. signoff's own lines say "on the schematic" for the first
+configuration, because its coil, buffer and bias stay schematics; the core in
+every run is the project's extraction. Rows that are not met stand in
+`signoff/pending` with their reason. The phase noise is an estimate from
+.noise densities at the bias point and a 16-phase ISF from charge injection,
+which ignores cyclostationary noise.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_typical | 2400 to 2483.5 MHz at tt | 2451.1 MHz | tt | met |
-| function_corners | 2200 to 2700 MHz | 2335.9 to 2575.4 MHz | ss_cold, ff_hot | met |
-| band_coverage | margin at least 0 MHz | 5.55 MHz | ss_cold | met |
-| amplitude | at least 0.7 V peak | 1.091 V | ff_hot | met |
-| amplitude_mismatch | at least 0.7 V peak | 1.297 V | tt, sample 4 | met |
-| symmetry_duty | at most 2 % | 0.407 % | tt, sample 4 | met |
-| symmetry_amplitude | at most 5 % | 2.266 % | tt, sample 9 | met |
-| startup | at most 200 ns | 54.68 ns | ss_cold | met |
-| phase_noise_typical | at most -108 dBc/Hz at tt | -123.25 dBc/Hz | tt | met |
-| phase_noise | at most -104 dBc/Hz | -119.52 dBc/Hz | ff_hot | met |
-| phase_noise_stretch | at most -114 dBc/Hz | -123.25 dBc/Hz | tt | met |
-| buffer_swing | at least 300 mVpp | 996.2 mVpp | ff_hot | met |
-| power | at most 14 mW at tt | 10.59 mW | tt | met |
+| function_typical | 2400 to 2483.5 MHz at tt | 2412.9 MHz | tt | met |
+| function_corners | 2200 to 2700 MHz | 2343.4 to 2495.1 MHz | ss_cold, ff_hot | met |
+| band_coverage | margin at least 0 MHz | 30.31 MHz | ff_hot | met |
+| amplitude | at least 0.7 V peak | 1.181 V | tt | met |
+| amplitude_mismatch | at least 0.7 V peak | 1.303 V | tt, sample 9 | met |
+| symmetry_duty | at most 2 % | 0.372 % | tt, sample 8 | met |
+| symmetry_amplitude | at most 5 % | 3.659 % | tt, sample 1 | met |
+| startup | at most 200 ns | 52.88 ns | ff_hot | met |
+| phase_noise_typical | at most -108 dBc/Hz at tt | -117.85 dBc/Hz | tt | met |
+| phase_noise | at most -104 dBc/Hz | -117.85 dBc/Hz | tt | met |
+| phase_noise_stretch | at most -114 dBc/Hz | -117.85 dBc/Hz | tt | met |
+| buffer_swing | at least 300 mVpp | 1037.8 mVpp | ff_hot | met |
+| power | at most 14 mW at tt | 10.62 mW | tt | met |
 | coil_q | 9.5 to 10.5 | 9.99 | tt | met |
-| powerdown_current | at most 1 uA | 0.0113 uA | ff_hot, 85 C | met |
+| powerdown_current | at most 1 uA | 0.0034 uA | ff_hot, 85 C | met |
 | model_agreement | at most 1 % | none | | pending, the model is not built yet |
-| core_amplitude | at least 0.7 V peak | 1.251 V on the schematic | ff_hot | pending, the core is not drawn yet |
+| core_amplitude | at least 0.7 V peak | 1.322 V | tt | met (drawn core, DRC and LVS clean) |
 | tuning_monotonic (project) | 0 folds | 0 folds | every corner | met |
-| varactor_gate_stress (project) | at most 1.98 V | 1.959 V | ss_cold | met |
+| varactor_gate_stress (project) | at most 1.98 V | 1.760 V | ss_cold | met |
+| band_span (project) | at least 160 MHz | 167.05 MHz | ss_cold | met |
+| band_coverage_margin (project) | at least 20 MHz | 30.31 MHz | ff_hot | met |
+| kvco_channel (project) | at most 300 MHz/V | 266.9 MHz/V | ss_cold | met |
+| wake_settling (project) | at most 3 % | 1.908 % | ff_hot | met |
+| wake_settling_mismatch (project) | at most 3 % | 2.014 % | tt, sample 1 | met |
+| wake_frequency (project) | at most 0.1 % | 0.0753 % | ff_hot | met |
+| wake_frequency_mismatch (project) | at most 0.1 % | 0.1425 % | tt, sample 1 | pending, 2 of 10 samples over |
+
+The planted faults boost_diode_units (caught by wake_settling) and
+pair_cross_via (caught by the core's LVS) were caught in that run.
+tail_filter_units was not, because its patch of the tail's schematic cannot
+reach the drawn core's extraction; it stands in `signoff/pending`.
+
+The drawn core is 186.8 um by 234.4 um, 43787 um2 (core.area_um2 of the
+LVS), with 2127 fF of extracted wiring. With the coil and its fill keep-out
+(273 um plus 20 um a side, 313 um square, 97969 um2) the block takes
+141756 um2.
+
+The sweeps outside CI found more: at the crossings with hot, high-resistance
+passives the oscillator barely starts, at the cold low-passive crossings the
+coverage margin falls to 15.1 MHz, and the wake-up rows miss at several
+crossings and mismatch samples. The crossings and mismatch records and
+`signoff/pending` give the figures.
 
 ## 2 Ports
 
@@ -129,24 +159,24 @@ the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
 
 ## 6 CI time
 
-The run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
-1465 s of wall time (24 min 25 s), of which 1115 s went to the spec check of
-`signoff/nattankvco.toml` and 271 s to its planted fault. The table below
-gives each bench's CPU time in that run, summed over its corners and samples.
-CPU time was read once a second from each ngspice and Python process in the
-bench's run folder, so each process may be short by up to one second, and a
-process that ended within a second was not seen.
+The run of `.ci/run` behind section 1, on a clean clone with 8 cores and an
+empty HOME, took 1282 s of wall time (21 min 22 s) and exited 0. It shared the
+machine with the mismatch sweep (`make mismatch`, five ngspice runs at a
+time), so a run alone should be shorter; no run alone was timed. The table
+below gives one run of each bench at tt on the extracted core, from
+`/usr/bin/time` around `signoff sim signoff/nattankvco.toml BENCH --corner tt`
+(`--samples 0` for osc), against the plan's CPU budget. The pnoise figure
+comes from the drawing before the final re-centring, whose netlist differs
+only in the bank's unit MIM and the fixed MIM; the core figure comes from a
+scratch run of the core bench on an earlier drawing.
 
-| Bench | Runs | CPU time |
+| Bench | User CPU at tt | Budget |
 |---|---|---|
-| osc | tt, ss_cold, ff_hot and 10 mismatch samples at tt | 57.2 min (4.3 to 4.5 min a run) |
-| tuning | tt, ss_cold, ff_hot, 40 points each | 46.0 min (14.8 to 16.3 min a corner) |
-| pnoise | tt, ss_cold, ff_hot | 16.0 min (5.2 to 5.4 min a corner) |
-| tail_filter_units fault | osc at tt, ss_cold and ff_hot | 13.2 min |
-| core | tt, ss_cold, ff_hot | 1.6 min |
-| pdown | tt, ss_cold and ff_hot at 85 C | about 1 s |
-| coil | tt | not seen, under 1 s |
-| unit tests | pytest | 13.4 s of wall time |
+| osc | 220 s | 180 s (not met, in `signoff/pending`) |
+| tuning | 410 s (376 s at ff_hot, 384 s at ss_cold) | 480 s |
+| pnoise | 219 s | 300 s |
+| core | 39.6 s (the CI run's spec check of the core took 43 s of wall time for three corners) | 60 s |
+| pdown, coil | about 1 s each | |
 
-The whole run used 135 min of user CPU time. The tuning bench is the longest
-single run, so `signoff/nattankvco.toml` gives it a time-out of 40 minutes.
+The configuration runs osc 13 times (three corners and ten samples) and 3
+more times for the fault boost_diode_units, tuning and pnoise 3 times each.
