@@ -14,7 +14,7 @@ JOBS ?= 6
 # osc bench at typical
 all: osc
 
-osc:
+osc: extract
 	signoff sim signoff/nattankvco.toml osc --corner tt
 
 # unit tests, then every configuration

@@ -175,6 +175,12 @@ ss_cold    0.03361        10.86   503 Ohm
 ff_hot     0.02339        10.11   469 Ohm
 =========  =============  ======  =========
 
+The same bench at two crossings of benches/crossings.toml (``signoff sim
+benches/crossings.toml coil --corner CORNER``) gave Qdiff 14.06 and Rp
+647 Ohm at ss_cold_low_passives (rm5 0.02339, -40 C), the coil's best case,
+and Qdiff 7.48 and Rp 350 Ohm at ff_hot_high_passives (rm5 0.03361, 85 C),
+its worst.
+
 2.7 Value table
 ---------------
 
