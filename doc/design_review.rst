@@ -19,9 +19,9 @@ The table below lists the findings on limits and mode changes.
 Id  Failing case                                    Severity  Fix                                             Covered by
 ==  ==============================================  ========  ==============================================  ===============================================
 L1  Tail gate filter too slow for the 200 ns        high      A 60 ns wake pulse from an RC delay and CMOS    osc bench t90 at every corner (row startup);
-    start-up (about 49 ns at ss_cold, and 0.9 V of            gates joins the filter capacitor through a      the fault tail_filter_units
-    slew from a 100 uA reference)                             bypass to a boost diode ten times the
-                                                              reference, which charges it at 1 mA
+    start-up (about 49 ns at ss_cold, and 0.9 V of            gates joins the filter capacitor through a      the fault boost_diode_units, caught by
+    slew from a 100 uA reference)                             bypass to a boost diode ten times the           wake_settling in CI; tail_filter_units pending
+                                                              reference, which charges it at 1 mA             (design failures, section 20)
 L2  Power-down with the reference sink on leaves    high      ibias is disconnected from the diode and        pdown bench at every corner, printing idd_ua
     ibias floating towards the substrate junction             clamped to vss, vbp pulled to vdd, vbn and      and vibias_v
                                                               vvar to vss
@@ -128,7 +128,9 @@ C3  The boost node's offset from vbp is left to      medium    Check the start-u
                                                                                                                 settled copy (signoff run in CI);
                                                                                                                 mismatch at ss_cold and ff_hot not run
 C4  The boost could charge a tenfold filter          medium    Show the faulted run failing                     the fault tail_filter_units, caught by the
-    capacitor within the pulse and mask the fault                                                               row startup in CI
+    capacitor within the pulse and mask the fault                                                               row startup in the first cut's CI; since the
+                                                                                                                core is drawn its patch no longer reaches the
+                                                                                                                benches (design failures, section 20)
 C5  The model bench may start its varactor gates     low       One start routine and tolerance in both          pending: the model is not built yet; the rule
     differently from the tuning bench                                                                           is in its pending description
 C6  The tuning bench's CPU time was not budgeted     low       Measure CI's wall time and each bench's CPU      section 6 of the README

@@ -162,3 +162,15 @@ own level. The benches start and probe the gates as xcore.gatep and
 xcore.gaten, which is the same path in the schematic and in the extracted
 netlist, because signoff renames inner nets only below an instance that the
 deck itself places.
+
+11 Planted faults
+-----------------
+
+The plan's section 9 plants tail_filter_units as a slip of the tail's hold
+capacitors in its schematic. Once the core is drawn, the benches simulate its
+extraction, which a patch of the schematic does not reach, and the same slip
+drawn in the layout needs hold capacitors that the floorplan cannot take. The
+fault stays planted and stands in the pending list as a miss. A second
+circuit fault, boost_diode_units, makes the boost diode of the bias block ten
+times narrower, as a slipped unit, and the row wake_settling catches it. The
+bias block stays a schematic, so the slip reaches every bench.
