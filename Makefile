@@ -11,11 +11,11 @@ JOBS ?= 6
 
 .PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
 
-# osc bench at typical
+# osc bench at typical, without the mismatch samples
 all: osc
 
 osc: extract
-	signoff sim signoff/nattankvco.toml osc --corner tt
+	signoff sim signoff/nattankvco.toml osc --corner tt --samples 0
 
 # unit tests, then every configuration
 test: unit signoff

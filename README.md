@@ -104,7 +104,7 @@ Two commands set up and run the project on a fresh machine with the tools
 below installed:
 
 ```
-make          # the drawn core and its extraction, then the osc bench at typical
+make          # the drawn core and its extraction, then the osc bench at typical without mismatch samples
 make test     # unit tests, the drawn core and its extraction, then signoff run on each configuration
 ```
 
