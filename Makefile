@@ -9,7 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= 6
 
-.PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
+.PHONY: all osc test unit signoff layout extract layout-png datasheet-plots tail-sweep crossings mismatch clean
 
 # osc bench at typical, without the mismatch samples
 all: osc
@@ -48,6 +48,18 @@ extract: layout
 # picture of the drawn core
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# datasheet plots from fresh runs on the extracted core
+DATASHEET_RUNS = build/signoff/datasheet
+datasheet-plots: extract
+	signoff sim signoff/nattankvco.toml tuning --corner ss_cold,tt,ff_hot -j 3 --out $(DATASHEET_RUNS)/tuning
+	signoff sim signoff/nattankvco.toml osc pnoise --corner tt --samples 0 -j 2 --out $(DATASHEET_RUNS)/tt
+	$(PYTHON) scripts/datasheet_plots.py --out doc \
+	  --run "signoff sim on commit $$(git describe --always --dirty), extracted core" \
+	  --tuning ss_cold=$(DATASHEET_RUNS)/tuning/spec/tuning/ss_cold/run.log \
+	  --tuning tt=$(DATASHEET_RUNS)/tuning/spec/tuning/tt/run.log \
+	  --tuning ff_hot=$(DATASHEET_RUNS)/tuning/spec/tuning/ff_hot/run.log \
+	  --osc $(DATASHEET_RUNS)/tt/spec/osc/tt --pnoise $(DATASHEET_RUNS)/tt/spec/pnoise/tt
 
 # amplitude against tail current at typical
 tail-sweep:

@@ -31,6 +31,7 @@ STOP    = 400e-9    # s
 STEP    = 2e-12     # s, largest time step of the transients
 
 KVCO_STEP = 0.05    # V, second vctrl point for the loop-filter figure
+CURVE_OFFSETS = [10 ** (5 + step / 10) for step in range(21)]   # Hz, 100 kHz to 10 MHz
 LOOP_FILTER = 10e3  # Ohm
 
 # Nets of the core's ports as the harness names them
@@ -233,6 +234,15 @@ def main():
 
     tank_groups = densities(folder / "noise_tank.dat", TANK_GROUPS)
     tap_groups = densities(folder / "noise_tap.dat", TAP_GROUPS)
+    group_sums = {"tank": noise.sum_members(noise.read_noise(folder / "noise_tank.dat"), membership),
+                  "tap": noise.sum_members(noise.read_noise(folder / "noise_tap.dat"), membership)}
+    group_frequency = {"tank": noise.read_noise(folder / "noise_tank.dat").frequency,
+                       "tap": noise.read_noise(folder / "noise_tap.dat").frequency}
+
+    def spectrum(name, node, offset):
+        if name == "coil":
+            return coil
+        return noise.density_at(group_frequency[node], group_sums[node][name], offset)
 
     sources = [pnoise.Source(name, "tank", *tank_groups[name]) for name in TANK_GROUPS]
     sources += [pnoise.Source(name, "tap", *tap_groups[name]) for name in TAP_GROUPS]
@@ -277,6 +287,21 @@ def main():
     gate_fm = 2 * pnoise.fm_noise(kvco / 2, gate_density, OFFSET)
     shares = dict(estimate.shares, varactor_bias_fm=gate_fm)
     estimate = pnoise.Estimate(OFFSET, estimate.total + gate_fm, shares)
+
+    # the estimate over offset, for the datasheet's plot
+    rows = []
+    for offset in CURVE_OFFSETS:
+        at = [pnoise.Source(source.name, source.node, source.white,
+                            spectrum(source.name, source.node, offset))
+              for source in sources]
+        total = pnoise.estimate(at, isfs, offset).total
+        total += 2 * pnoise.fm_noise(kvco / 2, noise.density_at(
+            gate.frequency, sum(resistors), offset), offset)
+        loop_at = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), offset)
+        rows.append(f"{offset:.4e},{10 * math.log10(total):.2f},"
+                    f"{10 * math.log10(loop_at):.2f},{10 * math.log10(total + loop_at):.2f}")
+    (folder / "pn_offsets.csv").write_text(
+        "offset_hz,pn_dbc,loop_filter_dbc,with_loop_filter_dbc\n" + "\n".join(rows) + "\n")
 
     for line in pnoise.report(estimate):
         print(line)
