@@ -56,18 +56,24 @@ module nattankvco #(
   // Enables
   // ------------------------------------------------------------------------------
 
-  // A pd already low at time zero counts as an enable at zero.
-  int  enables;
-  real enable_s;
+  // A pd already low at time zero counts as an enable at zero. The count is
+  // raised before enabled, so that the outputs never see a stale run.
+  logic enabled;
+  int   enables;
+  real  enable_s;
 
   initial begin
+    enabled  = 1'b0;
     enables  = 0;
     enable_s = 0.0;
     forever begin
       if (pd === 1'b0) begin
         enable_s = $realtime / TIME_UNITS;
         enables  = enables + 1;
+        enabled  = 1'b1;
       end
+      else
+        enabled = 1'b0;
       @(pd);
     end
   end
@@ -95,11 +101,11 @@ module nattankvco #(
       buffer_p       = 1'b0;
       buffer_n       = 1'b0;
       phase          = 1'b0;
-      wait (pd === 1'b0 && enables != run);
+      wait (enabled && enables != run);
       run    = enables;
       edge_s = $realtime / TIME_UNITS;
 
-      while (pd === 1'b0 && enables == run) begin
+      while (enabled && enables == run) begin
         half_period_s = 0.5 / frequency(band, vctrl);
         edge_s = edge_s + half_period_s
                + $sqrt(JITTER_COEFFICIENT_S * half_period_s)
@@ -120,7 +126,7 @@ module nattankvco #(
   // ------------------------------------------------------------------------------
 
   // A power-down clears the outputs at once, ahead of the scheduler's next edge.
-  wire running = pd === 1'b0 && enables == run;
+  wire running = enabled && enables == run;
 
   assign outp      = running && buffer_p;
   assign outn      = running && buffer_n;
