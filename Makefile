@@ -9,7 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= 6
 
-.PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
+.PHONY: all osc test unit model-lint model-test signoff layout extract layout-png tail-sweep crossings mismatch clean
 
 # osc bench at typical, without the mismatch samples
 all: osc
@@ -17,11 +17,36 @@ all: osc
 osc: extract
 	signoff sim signoff/nattankvco.toml osc --corner tt --samples 0
 
-# unit tests, then every configuration
-test: unit signoff
+# unit tests, the model's testbench, then every configuration
+test: unit model-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# real-number model, linted and run in its testbench on each corner package
+MODEL_CORNERS ?= tests/cases/model_corner_tt.sv
+
+model-lint:
+	@test -n "$(strip $(MODEL_CORNERS))" || { echo "model-lint: no corner package" >&2; exit 1; }
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  echo "model-lint $$corner"; \
+	  verilator --lint-only --timing -Wall model/nattankvco.vlt $$corner model/nattankvco.sv || status=1; \
+	done; exit $$status
+
+model-test: model-lint
+	@test -n "$(strip $(MODEL_CORNERS))" || { echo "model-test: no corner package" >&2; exit 1; }
+	@mkdir -p build/model; status=0; for corner in $(MODEL_CORNERS); do \
+	  name=$$(basename $$corner .sv); \
+	  echo "model-test $$corner"; \
+	  if ! iverilog -g2012 -Wall -o build/model/$$name.vvp $$corner model/nattankvco.sv model/nattankvco_tb.sv; then \
+	    echo "model-test: $$corner does not compile"; status=1; continue; \
+	  fi; \
+	  vvp -n build/model/$$name.vvp > build/model/$$name.log 2>&1; result=$$?; \
+	  cat build/model/$$name.log; \
+	  if [ $$result -ne 0 ] || ! grep -qx PASS build/model/$$name.log; then \
+	    echo "model-test: $$corner fails"; status=1; \
+	  fi; \
+	done; exit $$status
 
 signoff: extract
 	@status=0; for config in $(CONFIGS); do \
