@@ -232,7 +232,7 @@ module nattankvco_tb #(
     measure(hertz);
     expected = frequency(int'(band), vctrl);
     error    = hertz / expected - 1.0;
-    $display("band %0d  vctrl %4.2f V   %9.6f GHz   equation %9.6f GHz   %+8.4f %%",
+    $display("band %0d  vctrl %4.2f V   %9.6f GHz   equation %9.6f GHz   %8.4f %%",
              band, vctrl, hertz * 1e-9, expected * 1e-9, error * 100.0);
     if (hertz == 0.0)
       fail($sformatf("no clock at band %0d, vctrl %0.2f V", band, vctrl));
