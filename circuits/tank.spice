@@ -60,63 +60,101 @@ xseriesn  gaten   resetn vss sky130_fd_pr__res_high_po_0p35 l=2.1
 * Band bank
 * ------------------------------------------------------------------------------
 
-* Each bit switches unit MIMs of 5.85 um from each tank node to vss, one unit
-* for bit 0, two for bit 1 and four for bit 2, so the steps are binary. The
-* unit grew from 5.55 um once the extracted wiring had narrowed the range. An
-* off bit's plate is held at vdd by a weak pfet, so the switch stays off
-* through the swing.
+* Every unit of the bank is a cell of its own: one unit MIM from a tank node,
+* a switch from its plate to vss and a weak pfet that holds an off plate at
+* vdd, so the switch stays off through the swing. Bit 0 has one cell a side,
+* bit 1 two and bit 2 four. Each cell keeps its own plate, so the plate's
+* wiring, junction and bit-line coupling, which set the off-state
+* capacitance, scale with the bit as the MIMs do.
+* The switch's two fingers of 8 um share the drain on the plate, which halves
+* the junction there. 16 um gives a cell an on-state Q of about 17 at
+* 2.44 GHz, well above the coil's 10.
+* The unit of 6.25 um and the fixed MIM below centre the bands on the
+* extracted core, whose wiring adds about 190 fF to each tank node.
 
-* bit 0, 16 um of switch a unit, on-state Q about 21 at 2.44 GHz
-xc0p    tankp plate0p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc0n    tankn plate0n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xsw0p   plate0p b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
-+       ad=4.64 as=4.64 pd=16.58 ps=16.58
-xsw0n   plate0n b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
-+       ad=4.64 as=4.64 pd=16.58 ps=16.58
+* bit 0
+xc0p    tankp plate0p sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw0p   plate0p b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
 xup0p   plate0p b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0n    tankn plate0n sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw0n   plate0n b0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
 xup0n   plate0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xc1ap   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc1bp   tankp plate1p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc1an   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc1bn   tankn plate1n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xsw1p   plate1p b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
-+       ad=4.64 as=9.28 pd=0.58 ps=33.16
-xsw1n   plate1n b1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2
-+       ad=4.64 as=9.28 pd=0.58 ps=33.16
-xup1p   plate1p b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xup1n   plate1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xc1ap   tankp plate1ap sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw1ap  plate1ap b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup1ap  plate1ap b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1bp   tankp plate1bp sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw1bp  plate1bp b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup1bp  plate1bp b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1an   tankn plate1an sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw1an  plate1an b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup1an  plate1an b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1bn   tankn plate1bn sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw1bn  plate1bn b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup1bn  plate1bn b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2
-xc2ap   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2bp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2cp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2dp   tankp plate2p sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2an   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2bn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2cn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc2dn   tankn plate2n sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xsw2p   plate2p b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
-+       ad=9.28 as=13.92 pd=1.16 ps=33.74
-xsw2n   plate2n b2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4
-+       ad=9.28 as=13.92 pd=1.16 ps=33.74
-xup2p   plate2p b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xup2n   plate2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+       ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xc2ap   tankp plate2ap sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2ap  plate2ap b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2ap  plate2ap b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2bp   tankp plate2bp sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2bp  plate2bp b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2bp  plate2bp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2cp   tankp plate2cp sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2cp  plate2cp b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2cp  plate2cp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2dp   tankp plate2dp sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2dp  plate2dp b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2dp  plate2dp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2an   tankn plate2an sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2an  plate2an b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2an  plate2an b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2bn   tankn plate2bn sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2bn  plate2bn b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2bn  plate2bn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2cn   tankn plate2cn sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2cn  plate2cn b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2cn  plate2cn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2dn   tankn plate2dn sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+xsw2dn  plate2dn b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
++       ad=2.64 as=4.96 pd=16.66 ps=33.24
+xup2dn  plate2dn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-* Differential MIM that places band 0 at 0.3 V above 2503.5 MHz at ss_cold
-* and band 7 at 1.5 V under 2380 MHz at ff_hot on the extracted core. It was
-* cut from 23.75 um to absorb the drawn core's wiring, about 190 fF a node.
-xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20.9
+* Differential MIM that holds band 4 at 0.9 V between 2420 and 2463.5 MHz at
+* tt on the extracted core. It was cut from 23.75 um to absorb the drawn
+* core's wiring, about 190 fF a node, and again when the bank's unit grew.
+xfixed  tankp tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20.25
 
 .ends tank

@@ -554,3 +554,33 @@ foresaw for ff_hot in band 0. No
 attempt was made in this step; the case stands in the pending list as
 crossing_hot_high_passives, and the pair's width or the tail current must
 grow for it.
+
+22 Bank steps not binary on the extracted core
+----------------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml tuning --corner CORNER`` on the
+extracted core at tt, ss_cold and ff_hot. In 1/f^2 relative to band 0, and
+in units of the band 0 to 1 step, bands 2 and 4 sat at 2.31 and 4.92 at tt
+and Vctrl 0.3 V, where the schematic gave 2.07 and 4.17. The real-number
+model fits its bank step from b0 alone and takes the binary weighting as its
+own equation, so this alone cost it about 0.7 % at band 4 and 0.9 % at bands
+6 and 7, against 1 % for the row model_agreement.
+
+Cause: each bit had one plate net shared by its MIMs. Its drain ran across
+the row on metal2, beside the source bus, to a pull-up at the core's edge, so
+every plate carried about 19 fF (bit 0), 20.6 fF (bit 1) or 25.9 fF (bit 2) to
+vss whatever the bit, and about 3.5 fF to its bit line. The switch junction on
+the plate did not scale either, because bit 1's two fingers share one drain
+strip. With a bit off, its MIMs sit in series with that plate capacitance, so
+the off-state capacitance did not scale with the bit and the steps came out
+about 1 : 2.2 : 4.7 in capacitance.
+
+Fix: the bank is built of unit cells, each a unit MIM with its own
+two-finger switch, its own pull-up and its own short plate strap, drawn by
+one procedure of ``layout/core.tcl`` and repeated once for bit 0, twice for
+bit 1 and four times for bit 2 on each side. The row's buses start at the
+first cell's inner edge, so every cell sees the same wiring. Every plate now
+carries 6.8 to 7.2 fF to ground, and at tt bits 1 and 2 step 2.005 to 2.014
+and 4.029 to 4.053 times bit 0 over the five Vctrl points. The unit and
+fixed MIMs were then resized to re-centre the bands. Both steps are in the
+tank document, section 4.

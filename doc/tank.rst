@@ -31,32 +31,34 @@ crossings with low-resistance metal, where the coil's Q and the swing are
 highest. At low vctrl the varactors are small and the gate follows most of
 the swing, which spreads the bottom of the curve.
 
-The bank uses one unit MIM for bit 0, two for bit 1 and four for bit 2, so the
-steps are binary. Each bit's plate is switched to vss by an nfet, and an off
-bit's plate is held at vdd by a weak pfet.
+The bank is built of identical unit cells, one for bit 0, two for bit 1 and
+four for bit 2 on each side. A cell holds one unit MIM from the tank node to
+its own plate, a two-finger nfet that switches the plate to vss and a weak
+pfet that holds an off plate at vdd. Because every cell has its own plate
+with the same wiring, switch junction and bit-line coupling, the off-state
+capacitance scales with the bit as the MIMs do, and the steps stay binary on
+the extracted core (section 4.1).
 
 The devices of one side are listed below. The other side is the same.
 
-==============  ==========================  =====================================
-Device          Size                        Role
-==============  ==========================  =====================================
-xvarp           pfet_01v8_lvt, 6 x 50 x     low-threshold varactor
-                0.35 um
-xvarhp          pfet_01v8, 6 x 50 x 0.35 um standard varactor
-xcoupp          MIM 28.8 x 28.8 um          coupling, 1.68 pF at tt
-xbiasp          res_high_po_0p35, l 2000 um gate bias, 2 MOhm
-xc0p            MIM 5.85 x 5.85 um          bit 0, one unit
-xc1ap, xc1bp    MIM 5.85 x 5.85 um each     bit 1, two units
-xc2ap to xc2dp  MIM 5.85 x 5.85 um each     bit 2, four units
-xsw0p to xsw2p  nfet_01v8, 16, 32, 64 um,   bank switches
-                l 0.15 um, 1, 2, 4 fingers
-xup0p to xup2p  pfet_01v8, 0.42 x 1 um      off-state plate pull-ups
-xfixed          MIM 20 x 20.9 um            fixed, differential, about 0.85 pF
-==============  ==========================  =====================================
+================  ===============================  =====================================
+Device            Size                             Role
+================  ===============================  =====================================
+xvarp             pfet_01v8_lvt, 6 x 50 x 0.35 um  low-threshold varactor
+xvarhp            pfet_01v8, 6 x 50 x 0.35 um      standard varactor
+xcoupp            MIM 28.8 x 28.8 um               coupling, 1.68 pF at tt
+xbiasp            res_high_po_0p35, l 2000 um      gate bias, 2 MOhm
+xc0p              MIM 6.25 x 6.25 um               bit 0, one cell
+xc1ap, xc1bp      MIM 6.25 x 6.25 um each          bit 1, two cells
+xc2ap to xc2dp    MIM 6.25 x 6.25 um each          bit 2, four cells
+xsw0p to xsw2dp   nfet_01v8, 2 x 8 x 0.15 um       bank switch, one a cell
+xup0p to xup2dp   pfet_01v8, 0.42 x 1 um           off-state plate pull-up, one a cell
+xfixed            MIM 20 x 20.25 um                fixed, differential, about 0.83 pF
+================  ===============================  =====================================
 
-The tank holds 44 MOS fingers: 24 in the varactors, 14 in the switches and 6
-in the pull-ups. vvar comes from the bias block, about 12 uA into a 9.1 kOhm
-poly resistor, 0.12 V at tt.
+The tank holds 68 MOS fingers: 24 in the varactors, 28 in the switches, 14
+in the pull-ups and 2 in the gate resets. vvar comes from the bias block,
+about 12 uA into a 9.1 kOhm poly resistor, 0.12 V at tt.
 
 2 Varactor branch and bank bit
 ==============================
@@ -89,16 +91,16 @@ gate swings 0.5 to 0.6 V around vvar, which reaches the transition from every
 vctrl, so the running tank still tunes there (section 3).
 
 The same bench reads bit 0 of the bank at vctrl 0.9 V from the change in
-tankp current between its two states. The table below gives the bit's
-capacitance and Q in each state.
+tankp current between its two states, on the schematic of the 6.25 um cell.
+The table below gives the bit's capacitance and Q in each state.
 
 =====================================  =======  =======  =======
 Figure                                 tt       ss_cold  ff_hot
 =====================================  =======  =======  =======
-Bit 0 on (fF)                          64.8     74.6     55.8
-Bit 0 on, Q                            21.3     19.0     22.2
-Bit 0 off (fF)                         9.4      10.2     8.7
-Bit 0 off, Q                           7.1      9.3      5.6
+Bit 0 on (fF)                          81.6     93.6     70.5
+Bit 0 on, Q                            16.8     15.0     17.5
+Bit 0 off (fF)                         8.5      9.0      8.0
+Bit 0 off, Q                           5.8      7.6      4.7
 =====================================  =======  =======  =======
 
 3 Tuning
@@ -174,16 +176,56 @@ figures are not met at these crossings.
 4 Re-centring on the extracted core
 ===================================
 
-The figures of sections 2 and 3 come from the schematic with unit MIMs of
-5.55 um and a fixed MIM of 20 by 23.75 um. The drawn core adds about 185 to
-190 fF of wiring to each tank node and 46 fF between them (the layout
-document), and on the extracted core band 4 at 0.9 V fell from 2427.6 to
-2342.5 MHz at tt. The fixed parasitics also narrowed the range: band 0 at
-0.3 V over band 7 at 1.5 V went from 1.169 to 1.148 at tt, against the 1.162
-that the two edge budgets need with the corners' spread. The unit MIM
-therefore grew to 5.85 um (11 % more bank range) and the fixed MIM shrank to
-20 by 20.9 um. The schematic carries the same sizes, as LVS requires, so it
-now runs about 4 % above the extracted core.
+The figures of section 3 come from the schematic with unit MIMs of 5.55 um,
+one switch a bit and a fixed MIM of 20 by 23.75 um. The drawn core adds about
+185 to 190 fF of wiring to each tank node and 46 fF between them (the layout
+document), which lowers every band by about 4 % and narrows the range. The
+unit cells of the bank and the sizes of section 4.2 restore the bands on the
+extracted core. The schematic carries the same sizes, as LVS requires, so it
+runs about 4 % above the extracted core.
+
+4.1 Bank steps
+--------------
+
+The first drawn bank gave each bit one switch and one plate shared by its
+MIMs, with the drain wired across the row to a pull-up at the core's edge.
+Every plate then carried 19 to 26 fF to vss whatever the bit, so an off bit's
+capacitance did not follow its weight (failures document, section 22). In the
+unit cells every plate carries 6.8 to 7.2 fF to ground and 4.4 to 4.7 fF to
+its tank node, and the switch junction on it is the same in every cell
+(``build/extracted/core_merged.spice`` of ``make extract``).
+
+The table below gives the steps of bits 1 and 2 over the step of bit 0, in
+1/f^2, from the point lines of the tuning bench on the extracted core
+(``signoff sim signoff/nattankvco.toml tuning --corner CORNER``). Bit 1 is band
+2 against band 0 and bit 2 is band 4 against band 0, and each range spans the
+five Vctrl points. The first two columns are from the shared plates with
+units of 5.85 um, the last two from the unit cells of section 4.2.
+
+========  ==============  ==============  ==============  ==============
+Corner    Bit 1, shared   Bit 2, shared   Bit 1, cells    Bit 2, cells
+========  ==============  ==============  ==============  ==============
+tt        2.243 to 2.356  4.761 to 4.989  2.005 to 2.014  4.029 to 4.053
+ss_cold   2.201 to 2.379  4.623 to 4.992  1.978 to 2.035  3.976 to 4.104
+ff_hot    2.292 to 2.369  4.899 to 5.075  1.990 to 2.018  3.974 to 4.060
+========  ==============  ==============  ==============  ==============
+
+At tt both bits lie within 1.4 % of 2 and 4 at every Vctrl point. The ratio
+divides by a single step of 30 to 38 MHz, and the bench holds each point's
+varactor gate only to within a few mV of vvar, so a point can move by about
+1 MHz where the curve is steep. This is why ss_cold at 1.2 V reads 2.035 and
+4.104 while its other points lie within 1.1 % of 2 and 4.
+
+4.2 Sizes and tuning
+--------------------
+
+The binary bank holds less capacitance with its bits off, and band 4 now
+sits at four sevenths of the bank instead of about 4.9 of 8.3 steps. Band 4
+at 0.9 V (at least 2420 MHz at tt) and band 7 at 1.5 V (at most 2380 MHz at
+ff_hot) therefore had to move apart. With the cells at 5.85 um and the fixed
+MIM unchanged, band 4 read 2429.3 MHz and band 7 2255.8 MHz at tt. The unit
+MIM grew to 6.25 um, which raises the step by about 15 %, and the fixed MIM
+shrank from 20 by 20.9 um to 20 by 20.25 um to hold band 4 in place.
 
 The table below gives the tuning bench on the extracted core with these
 sizes, from ``signoff sim signoff/nattankvco.toml tuning --corner CORNER``
@@ -193,28 +235,30 @@ schematics).
 =====================================  =======  =======  =======  ==========
 Figure                                 tt       ss_cold  ff_hot   Budget
 =====================================  =======  =======  =======  ==========
-Least span (MHz)                       184.4    167.1    188.3    >= 160
-Largest step (MHz)                     37.3     37.3     37.1     <= span
+Least span (MHz)                       183.4    166.1    187.3    >= 160
+Largest step (MHz)                     37.7     38.6     36.3     <= span
                                                                   - 123.5
-Band 0 at 0.3 V (MHz)                  2635.9   2524.1   2744.1   >= 2503.5
+Band 0 at 0.3 V (MHz)                  2671.0   2558.5   2779.4   >= 2503.5
                                                                   at ss_cold
-Band 7 at 1.5 V (MHz)                  2256.5   2157.2   2369.7   <= 2380
+Band 7 at 1.5 V (MHz)                  2249.8   2150.3   2363.3   <= 2380
                                                                   at ff_hot
-Band 4 at 0.9 V (MHz)                  2423.8   2352.5   2500.2   2420 to
+Band 4 at 0.9 V (MHz)                  2434.4   2363.4   2511.3   2420 to
                                                                   2463.5 at
                                                                   tt
-Coverage margin (MHz)                  54.1     40.6     30.3     >= 20
+Coverage margin (MHz)                  47.2     55.4     36.7     >= 20
 Covering band                          3        0        7
-Kvco at the channel (MHz/V)            258.6    266.9    239.1    <= 300
-Peak Vgs (V)                           1.727    1.760    1.712    <= 1.98
-Least amplitude (V peak)               1.181    1.199    1.233    >= 0.7
-Least buffer swing (mVpp)              1134     1241     1038     >= 300
+Kvco at the channel (MHz/V)            261.7    276.9    239.6    <= 300
+Peak Vgs (V)                           1.727    1.761    1.710    <= 1.98
+Least amplitude (V peak)               1.150    1.161    1.204    >= 0.7
+Least buffer swing (mVpp)              1124     1229     1030     >= 300
 Folds                                  0        0        0        0
-CPU time of the run (s)                410      384      376      <= 480
 =====================================  =======  =======  =======  ==========
 
 Every budget is met at the three corners on the extracted core. Band 4 at
-0.9 V at tt keeps 3.8 MHz to its lower budget and band 7 at ff_hot 10.3 MHz.
+0.9 V at tt keeps 14.4 MHz to its lower budget, band 7 at ff_hot 16.7 MHz
+and band 0 at ss_cold 55.0 MHz. The largest step at ss_cold keeps 4.0 MHz to
+its budget of 42.6 MHz. The larger unit lowers a cell's on-state Q to about
+17 at tt (section 2) and the least amplitude at tt from 1.181 to 1.150 V.
 
 5 Tuning bench
 ==============

@@ -37,16 +37,18 @@ set tank(bias_l)     2000
 set tank(reset_w)    3
 set tank(reset_l)    0.15
 set tank(series_l)   2.1
-set tank(unit)       5.85
+set tank(unit)       6.25
 set tank(pullup_w)   0.42
 set tank(pullup_l)   1
-# bank bits, lsb first: unit MIMs, switch width, switch fingers
-set tank(bits)       {{1 16 1} {2 32 2} {4 64 4}}
+# bank, unit cells of bits 0 to 2 and one cell's switch
+set tank(bits)       {1 2 4}
+set tank(switch_w)   16
+set tank(switch_nf)  2
 
 # The fixed MIM shrinks after extraction to absorb the drawn core's wiring on
 # the tank nodes and put the bands back in place.
 set tank(fixed_w)    20
-set tank(fixed_l)    20.9
+set tank(fixed_l)    20.25
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -401,125 +403,133 @@ rect metal4 $sx1 [expr {$sy1 + 100}] $trunk_x [expr {$sy2 - 100}]
 # Band bank
 # ------------------------------------------------------------------------------
 
-# Each bit's unit MIMs stand in a row from the trunk outwards. Their top
-# plates rise on metal4 to a bus above the row, which joins the trunk, because
-# a straight strap would cross the bottom-plate straps of the inner units. The
-# bottom plates are merged on metal3 under the row.
-set bit_top $bank_top
-foreach entry [lreverse $tank(bits)] bit {2 1 0} {
-    lassign $entry units sw_w sw_nf
-    set finger_w [expr {double($sw_w) / $sw_nf}]
-    set sw_params [list w $finger_w l 0.15 nf $sw_nf]
-    lassign [dict get [generate sky130_fd_pr__nfet_01v8 $sw_params] box] - sw_y1 - sw_y2
-    set unit_h [expr {[um $tank(unit)] + 80}]
-    set row_h [expr {max($sw_y2 - $sw_y1, $unit_h + 460)}]
-    set bus [list [expr {$bit_top - 300}] $bit_top]
-    set units_top [expr {$bit_top - 380}]
-    set sw_mid [expr {$bit_top - $row_h / 2}]
-    foreach sign {-1 1} {
-        set suffix [expr {$sign < 0 ? "p" : "n"}]
-        set inner [expr {$trunk_edge + [um 1]}]
-        set plate_inner $inner
-        for {set k 0} {$k < $units} {incr k} {
-            set letter [expr {$units > 1 ? [string index "abcd" $k] : ""}]
-            set cap [tank_mim xc$bit$letter$suffix $sign $inner $units_top $tank(unit) $tank(unit)]
-            lassign [dict get $cap top] tx1 ty1 tx2 ty2
-            rect metal4 [expr {$tx1 + 100}] [expr {$ty2 - 200}] [expr {$tx2 - 100}] [lindex $bus 1]
-            lassign [dict get $cap outline] ox1 oy1 ox2 oy2
-            set cap_outer [expr {$sign < 0 ? -$ox1 : $ox2}]
-            set inner [expr {$cap_outer + [um 0.6]}]
-            set bus_outer [expr {$sign < 0 ? $tx1 + 100 : $tx2 - 100}]
-        }
-        rect metal4 [expr {$sign * $trunk_x}] [lindex $bus 0] $bus_outer [lindex $bus 1]
-        rect metal3 [expr {$sign * $plate_inner}] $oy1 [expr {$sign * $cap_outer}] $oy2
+# Every unit of the bank is one cell drawn by the same procedure: a unit MIM,
+# its own two-finger switch beside it and its own pull-up under the switch.
+# Bit 0 has one cell a side, bit 1 two and bit 2 four, so every parasitic of a
+# bit's plates scales with its weight. The row's buses (tank on metal4 above,
+# vss and vdd on metal2 through the cells, the bit line on metal2 below) start
+# at the inner edge of the first cell, so every cell sees the same wiring.
+# Coordinates inside a cell are measured outwards from the axis and painted
+# with the side's sign, so the left cells mirror the right ones.
+set unit_mim_h   [expr {[um $tank(unit)] + 80}]
+set unit_mim_w   [expr {[um $tank(unit)] + 372}]
+set sw_params    [list w [expr {double($tank(switch_w)) / $tank(switch_nf)}] l 0.15 nf $tank(switch_nf)]
+set pu_params    [list w $tank(pullup_w) l $tank(pullup_l) nf 1 viagt 100]
+lassign [dict get [generate sky130_fd_pr__nfet_01v8 $sw_params] box] - sw_y1 - sw_y2
+lassign [dict get [generate sky130_fd_pr__pfet_01v8 $pu_params] box] - pu_y1 - pu_y2
+set sw_half      [expr {($sw_y2 - $sw_y1) / 2}]
 
-        # switch
-        set sw_x [expr {$cap_outer + [um 2] + [um [expr {$sw_nf * 0.48 / 2 + 0.7}]]}]
-        set geo [place xsw$bit$suffix sky130_fd_pr__nfet_01v8 [expr {$sign * $sw_x}] $sw_mid 0 {*}$sw_params]
-        set st [terminals $geo]
-        set s_top [dict get $st top]
-        set s_bottom [dict get $st bottom]
-        set s_len [expr {$s_top - $s_bottom}]
-        set src_band [list [expr {$s_bottom + 20}] [expr {$s_bottom + $s_len * 45 / 100}]]
-        set drn_band [list [expr {$s_bottom + $s_len * 55 / 100}] [expr {$s_top - 20}]]
-        set evens {}
-        set odds {}
-        for {set k 0} {$k <= $sw_nf} {incr k} {
-            if {$k % 2 == 0} { lappend evens $k } else { lappend odds $k }
-        }
-        strap_strips $st $evens {*}$src_band
-        strap_strips $st $odds {*}$drn_band
-        set left [expr {[strip_x $st 0] - 32}]
-        set right [expr {[strip_x $st $sw_nf] + 32}]
-        set near [expr {$sign < 0 ? $right : $left}]
-        set far  [expr {$sign < 0 ? $left : $right}]
-        rect metal2 $left [lindex $src_band 0] $right [lindex $src_band 1]
+# cell offsets from its inner edge (x) and the row's top (y)
+set cell(sw_x)   [expr {$unit_mim_w + 120 + 210}]
+set cell(pu_x)   [expr {$cell(sw_x) + 129}]
+set cell(gate_x) [expr {$cell(sw_x) + 440}]
+set cell(width)  [expr {$cell(gate_x) + 30 + [um 1.2]}]
+set cell(mim_y)  -380
+set cell(sw_y)   [expr {$cell(mim_y) - $unit_mim_h - 100 + 380}]
+set cell(pu_y)   [expr {$cell(sw_y) - $sw_half - 53 - 200 - ($pu_y2 + 53)}]
+set cell(src)    [list [expr {$cell(sw_y) - $sw_half + 189}] [expr {$cell(sw_y) - 380}]]
+set cell(vdd)    [list [expr {$cell(pu_y) + 170}] [expr {$cell(pu_y) + 270}]]
+set cell(line)   [list [expr {$cell(pu_y) + $pu_y1 - 264}] [expr {$cell(pu_y) + $pu_y1 - 200}]]
+set cell(height) [expr {-[lindex $cell(line) 0]}]
+if {$cell(sw_y) + $sw_half > $cell(mim_y)} {
+    error "bank: the switch reaches above the unit MIM"
+}
 
-        # drain to the bottom plate on metal3, and on to the pull-up on metal2
-        set pu_x [expr {$sign * ($vss_side_x - [um 3])}]
-        rect metal2 $near [lindex $drn_band 0] $pu_x [lindex $drn_band 1]
-        stack 2 3 [expr {$near - $sign * 140}] [lindex $drn_band 0] $near [lindex $drn_band 1]
-        rect metal3 [expr {$near - $sign * 140}] [lindex $drn_band 0] [expr {$sign * ($cap_outer - 200)}] [lindex $drn_band 1]
+# Draws one cell at inner edge x0 (from the axis) below the row top y0 and
+# returns the x of its gate column.
+proc bank_cell {suffix sign x0 y0} {
+    global tank cell sw_params pu_params unit_mim_h
 
-        # source to the vss riser
-        via 2 [expr {$sign * ($vss_side_x - 150)}] [lindex $src_band 0] [expr {$sign * ($vss_side_x + 150)}] [lindex $src_band 1]
-        rect metal2 $far [lindex $src_band 0] [expr {$sign * $vss_side_x}] [lindex $src_band 1]
+    # unit MIM
+    set cap [tank_mim xc$suffix $sign $x0 [expr {$y0 + $cell(mim_y)}] $tank(unit) $tank(unit)]
+    lassign [dict get $cap top] tx1 ty1 tx2 ty2
+    rect metal4 [expr {$tx1 + 100}] [expr {$ty2 - 200}] [expr {$tx2 - 100}] $y0
+    set mim_y1 [expr {$y0 + $cell(mim_y) - $unit_mim_h}]
+    set mim_y2 [expr {$y0 + $cell(mim_y)}]
 
-        # gate bars joined on the far side, then the bit line on metal2
-        foreach where {top bottom} {
-            set xs {}
-            foreach pad [dict get $st pads] {
-                lassign $pad f px py w
-                if {$w eq $where} { lappend xs $px; set gy($where) $py }
-            }
-            set gx1 [expr {[tcl::mathfunc::min {*}$xs] - 29}]
-            set gx2 [expr {[tcl::mathfunc::max {*}$xs] + 29}]
-            if {$sign < 0} { set gx1 [expr {$far - [um 0.8]}] } else { set gx2 [expr {$far + [um 0.8]}] }
-            rect metal1 $gx1 [expr {$gy($where) - 23}] $gx2 [expr {$gy($where) + 23}]
-        }
-        set gate_x [expr {$far + $sign * [um 0.8]}]
-        rect metal1 [expr {$gate_x - 30}] [expr {$gy(bottom) - 23}] [expr {$gate_x + 30}] [expr {$gy(top) + 74}]
-        set line [list [expr {$gy(top) + 10}] [expr {$gy(top) + 74}]]
-        via 1 [expr {$gate_x - 32}] [lindex $line 0] [expr {$gate_x + 32}] [lindex $line 1]
-        set bit_line($bit,$sign) [list $gate_x {*}$line]
+    # switch, flipped on the left so its gate pads mirror
+    set xs [expr {$x0 + $cell(sw_x)}]
+    set ys [expr {$y0 + $cell(sw_y)}]
+    set st [terminals [place xsw$suffix sky130_fd_pr__nfet_01v8 [expr {$sign * $xs}] $ys \
+        [expr {$sign < 0}] {*}$sw_params]]
 
-        # pull-up
-        set geo [place xup$bit$suffix sky130_fd_pr__pfet_01v8 $pu_x [expr {[lindex $drn_band 1] + [um 1]}] 0 \
-            w $tank(pullup_w) l $tank(pullup_l) nf 1 viagt 100]
-        set ut [terminals $geo]
-        set u_inner [expr {$sign < 0 ? 1 : 0}]
-        set u_outer [expr {1 - $u_inner}]
-        set dx [strip_x $ut $u_inner]
-        set u_mid [expr {([lindex [lindex [dict get $ut strips] 0] 1] + [lindex [lindex [dict get $ut strips] 0] 2]) / 2}]
-        via 1 [expr {$dx - 32}] [expr {$u_mid - 32}] [expr {$dx + 32}] [expr {$u_mid + 32}]
-        rect metal2 [expr {$dx - 32}] [lindex $drn_band 0] [expr {$dx + 32}] [expr {$u_mid + 32}]
-        set ux [strip_x $ut $u_outer]
-        set u_y [lindex [lindex [dict get $ut strips] 0] 1]
-        via 1 [expr {$ux - 32}] [expr {$u_y - 6}] [expr {$ux + 32}] [expr {$u_y + 58}]
-        rect metal2 [expr {$ux - 32}] [expr {$u_y - 6}] [expr {$sign * $vdd_side_x}] [expr {$u_y + 58}]
-        via 2 [expr {$sign * $vdd_side_x - 150}] [expr {$u_y - 22}] [expr {$sign * $vdd_side_x + 150}] [expr {$u_y + 74}]
-        set ring [dict get $ut ring_top]
-        via 1 [expr {$pu_x - 32}] [expr {$ring - 23}] [expr {$pu_x + 32}] [expr {$ring + 41}]
-        rect metal2 [expr {$pu_x - 32}] [expr {$ring - 23}] [expr {$sign * $vdd_side_x}] [expr {$ring + 41}]
-        via 2 [expr {$sign * $vdd_side_x - 150}] [expr {$ring - 39}] [expr {$sign * $vdd_side_x + 150}] [expr {$ring + 57}]
-        foreach pad [dict get $ut pads] {
-            lassign $pad f px py w
-            if {$w eq "bottom"} {
-                rect metal1 $px [expr {$py - 23}] $gate_x [expr {$py + 23}]
-            }
+    # plate: bottom plate to the shared drain strip on metal3
+    set yc [expr {($mim_y1 + $mim_y2) / 2}]
+    via 1 [expr {$sign * ($xs - 32)}] [expr {$yc - 60}] [expr {$sign * ($xs + 32)}] [expr {$yc + 60}]
+    via 2 [expr {$sign * ($xs - 40)}] [expr {$yc - 60}] [expr {$sign * ($xs + 40)}] [expr {$yc + 60}]
+    rect metal3 [expr {$sign * ($x0 + [um $tank(unit)] + 172)}] [expr {$yc - 100}] \
+        [expr {$sign * ($xs + 40)}] [expr {$yc + 100}]
+
+    # sources to the row's vss band
+    lassign $cell(src) s1 s2
+    foreach dx {-96 96} {
+        via 1 [expr {$sign * ($xs + $dx - 32)}] [expr {$y0 + $s1}] [expr {$sign * ($xs + $dx + 32)}] [expr {$y0 + $s2}]
+    }
+
+    # gate bars to the gate column, which drops to the bit line
+    set xg [expr {$x0 + $cell(gate_x)}]
+    foreach pad [dict get $st pads] {
+        lassign $pad f px py where
+        rect metal1 [expr {$px - $sign * 29}] [expr {$py - 23}] [expr {$sign * ($xg + 30)}] [expr {$py + 23}]
+        if {$where eq "top"} { set gate_top [expr {$py + 23}] }
+    }
+    lassign $cell(line) l1 l2
+    rect metal1 [expr {$sign * ($xg - 30)}] [expr {$y0 + $l1}] [expr {$sign * ($xg + 30)}] $gate_top
+    via 1 [expr {$sign * ($xg - 32)}] [expr {$y0 + $l1}] [expr {$sign * ($xg + 32)}] [expr {$y0 + $l2}]
+
+    # pull-up: inner strip to the plate, outer strip and well to the vdd band
+    set xu [expr {$x0 + $cell(pu_x)}]
+    set yu [expr {$y0 + $cell(pu_y)}]
+    set ut [terminals [place xup$suffix sky130_fd_pr__pfet_01v8 [expr {$sign * $xu}] $yu 0 {*}$pu_params]]
+    set xd [expr {$xu - 129}]
+    via 1 [expr {$sign * ($xd - 32)}] [expr {$yu - 32}] [expr {$sign * ($xd + 32)}] [expr {$yu + 32}]
+    via 2 [expr {$sign * ($xd - 40)}] [expr {$yu - 40}] [expr {$sign * ($xd + 40)}] [expr {$yu + 40}]
+    rect metal3 [expr {$sign * ($xs - 40)}] [expr {$yu - 40}] [expr {$sign * ($xs + 40)}] [expr {$yc + 60}]
+    set xv [expr {$xu + 129}]
+    lassign $cell(vdd) v1 v2
+    via 1 [expr {$sign * ($xv - 32)}] [expr {$yu - 36}] [expr {$sign * ($xv + 32)}] [expr {$yu + 28}]
+    rect metal2 [expr {$sign * ($xv - 32)}] [expr {$yu - 36}] [expr {$sign * ($xv + 32)}] [expr {$y0 + $v2}]
+    set ring [dict get $ut ring_top]
+    via 1 [expr {$sign * ($xu - 32)}] [expr {$ring - 23}] [expr {$sign * ($xu + 32)}] [expr {$ring + 41}]
+    foreach pad [dict get $ut pads] {
+        lassign $pad f px py where
+        if {$where eq "bottom"} {
+            rect metal1 $px [expr {$py - 23}] [expr {$sign * $xg}] [expr {$py + 23}]
         }
     }
-    set vss_riser_bottom [lindex $src_band 0]
-    if {![info exists vdd_side_top]} { set vdd_side_top [expr {$ring + 57}] }
-    set bit_top [expr {$bit_top - $row_h - $tank_gap}]
+    return $xg
+}
+
+set bit_top $bank_top
+foreach bit {2 1 0} port {b2 b1 b0} {
+    set units [lindex $tank(bits) $bit]
+    lassign $cell(src) s1 s2
+    lassign $cell(vdd) v1 v2
+    lassign $cell(line) l1 l2
+    foreach sign {-1 1} {
+        set suffix [expr {$sign < 0 ? "p" : "n"}]
+        set first [expr {$trunk_edge + [um 1]}]
+        for {set k 0} {$k < $units} {incr k} {
+            set letter [expr {$units > 1 ? [string index "abcd" $k] : ""}]
+            set x0 [expr {$first + $k * $cell(width)}]
+            set xg [bank_cell $bit$letter$suffix $sign $x0 $bit_top]
+        }
+        set last($sign) $xg
+
+        # tank bus, and the vss and vdd bands out to their side rails
+        rect metal4 [expr {$sign * $trunk_x}] [expr {$bit_top - 300}] [expr {$sign * ($xg + 30)}] $bit_top
+        rect metal2 [expr {$sign * $first}] [expr {$bit_top + $s1}] [expr {$sign * ($vss_side_x + 150)}] [expr {$bit_top + $s2}]
+        via 2 [expr {$sign * ($vss_side_x - 150)}] [expr {$bit_top + $s1}] [expr {$sign * ($vss_side_x + 150)}] [expr {$bit_top + $s2}]
+        rect metal2 [expr {$sign * $first}] [expr {$bit_top + $v1}] [expr {$sign * ($vdd_side_x + 150)}] [expr {$bit_top + $v2}]
+        via 2 [expr {$sign * ($vdd_side_x - 150)}] [expr {$bit_top + $v1}] [expr {$sign * ($vdd_side_x + 150)}] [expr {$bit_top + $v2}]
+    }
+    pin $port metal2 [expr {-$last(-1) - 32}] [expr {$bit_top + $l1}] [expr {$last(1) + 32}] [expr {$bit_top + $l2}]
+    if {![info exists vdd_side_top]} { set vdd_side_top [expr {$bit_top + $v2}] }
+    set vss_riser_bottom [expr {$bit_top + $s1}]
+    set bit_top [expr {$bit_top - $cell(height) - $tank_gap}]
 }
 set bank_bottom $bit_top
 
-foreach bit {0 1 2} port {b0 b1 b2} {
-    lassign $bit_line($bit,-1) x1 y1 y2
-    lassign $bit_line($bit,1) x2
-    pin $port metal2 $x1 $y1 $x2 $y2
-}
 foreach sign {-1 1} {
     rect metal3 [expr {$sign * $vss_side_x - 150}] $vss_riser_bottom [expr {$sign * $vss_side_x + 150}] 0
 }
