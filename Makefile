@@ -9,7 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= 6
 
-.PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch clean
+.PHONY: all osc test unit signoff layout extract layout-png tail-sweep crossings mismatch model-corners clean
 
 # osc bench at typical, without the mismatch samples
 all: osc
@@ -63,6 +63,19 @@ crossings: extract
 mismatch: extract
 	$(PYTHON) scripts/sweep.py --title "mismatch at the outer corners" --corners ss_cold,ff_hot \
 	  --benches osc,tuning --samples 10 --jobs $(JOBS) --out build/sweeps/mismatch --doc doc/mismatch.rst
+
+# fitted model corners, one model bench run each; make -j3 runs them side by
+# side, each in its own folder under build/model-corners
+MODEL_CORNERS = tt ss_cold ff_hot
+
+model-corners: $(MODEL_CORNERS:%=model-corner-%)
+
+model-corner-%: extract
+	signoff sim signoff/nattankvco.toml model --corner $* --out build/model-corners/$*
+	@commit=$$(git rev-parse HEAD); git diff --quiet HEAD -- . ':!model/corners' || commit="$$commit with local changes"; \
+	awk -v command="signoff sim signoff/nattankvco.toml model --corner $*" -v commit="$$commit" \
+	  'NR == 3 { print; print "// Made by: " command; print "// From commit: " commit; next } { print }' \
+	  build/model-corners/$*/spec/model/$*/nattankvco_corner.sv > model/corners/nattankvco_$*.sv
 
 clean:
 	rm -rf build

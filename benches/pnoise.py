@@ -199,6 +199,35 @@ def groups_of(devices):
 # Estimate
 # ------------------------------------------------------------------------------
 
+def densities(path, membership, names):
+    """White and offset densities of each named group, referred to the input."""
+    result = noise.read_noise(path)
+    try:
+        sums = noise.sum_members(result, membership)
+    except noise.NoiseError as error:
+        raise SystemExit(f"pnoise: {path.name}: {error}") from None
+    return {name: (noise.density_at(result.frequency, sums[name], WHITE),
+                   noise.density_at(result.frequency, sums[name], OFFSET))
+            for name in names}
+
+
+def bias_resistor_fm(path, membership, gate_ends, gate_net, kvco):
+    """Linear L(OFFSET) of the varactor bias resistors through kvco in Hz/V.
+
+    The bias resistors move the varactor gates, which the linear .noise
+    transfer to the tank misses. Each gate carries half the tuning slope,
+    and the two gates are uncorrelated.
+    """
+    gate = noise.read_noise(path)
+    resistors = [density for name, density in gate.output.items()
+                 if membership.get(name) == "varactor_bias"
+                 and gate_net in gate_ends.get(name, ())]
+    if not resistors:
+        raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
+    gate_density = noise.density_at(gate.frequency, sum(resistors), OFFSET)
+    return 2 * pnoise.fm_noise(kvco / 2, gate_density, OFFSET)
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     celsius = float(environment("SIGNOFF_TEMP"))
@@ -221,18 +250,8 @@ def main():
     if not rp > 0:
         raise SystemExit("pnoise: coil loss is not positive")
 
-    def densities(path, names):
-        result = noise.read_noise(path)
-        try:
-            sums = noise.sum_members(result, membership)
-        except noise.NoiseError as error:
-            raise SystemExit(f"pnoise: {path.name}: {error}") from None
-        return {name: (noise.density_at(result.frequency, sums[name], WHITE),
-                       noise.density_at(result.frequency, sums[name], OFFSET))
-                for name in names}
-
-    tank_groups = densities(folder / "noise_tank.dat", TANK_GROUPS)
-    tap_groups = densities(folder / "noise_tap.dat", TAP_GROUPS)
+    tank_groups = densities(folder / "noise_tank.dat", membership, TANK_GROUPS)
+    tap_groups = densities(folder / "noise_tap.dat", membership, TAP_GROUPS)
 
     sources = [pnoise.Source(name, "tank", *tank_groups[name]) for name in TANK_GROUPS]
     sources += [pnoise.Source(name, "tap", *tap_groups[name]) for name in TAP_GROUPS]
@@ -264,17 +283,7 @@ def main():
     kvco = abs(high - low) / KVCO_STEP
     loop = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), OFFSET)
 
-    # The bias resistors move the varactor gates, which the linear .noise
-    # transfer to the tank misses. Each gate carries half the tuning slope,
-    # and the two gates are uncorrelated.
-    gate = noise.read_noise(folder / "noise_gate.dat")
-    resistors = [density for name, density in gate.output.items()
-                 if membership.get(name) == "varactor_bias"
-                 and gate_net in gate_ends.get(name, ())]
-    if not resistors:
-        raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
-    gate_density = noise.density_at(gate.frequency, sum(resistors), OFFSET)
-    gate_fm = 2 * pnoise.fm_noise(kvco / 2, gate_density, OFFSET)
+    gate_fm = bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends, gate_net, kvco)
     shares = dict(estimate.shares, varactor_bias_fm=gate_fm)
     estimate = pnoise.Estimate(OFFSET, estimate.total + gate_fm, shares)
 

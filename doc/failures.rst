@@ -554,3 +554,50 @@ foresaw for ff_hot in band 0. No
 attempt was made in this step; the case stands in the pending list as
 crossing_hot_high_passives, and the pair's width or the tail current must
 grow for it.
+
+
+22 Bank steps not binary on the extracted core
+----------------------------------------------
+
+Seen in: ``signoff sim signoff/nattankvco.toml model`` at tt, ss_cold and
+ff_hot, the first runs of the model bench. The model's frequency stood above
+the transistors' at every held-out point, and most at the higher codes:
+0.29 %, 0.94 %, 0.86 % and 1.15 % at bands 2, 4, 5 and 7 at tt, 1.26 % at band
+7 at ss_cold and 1.10 % at band 7 at ff_hot, against at most 1 %. The fit
+points agreed within 0.06 %.
+
+Cause: the drawn bank is not binary. Against the fit of bands 0 and 1, the
+bench's own points give the capacitance that each bit adds at tt as 24.2 fF
+for b0, 55.8 fF (2.3 steps) for b1 and 123 fF (5.1 steps) for b2. The model
+takes its step from b0 alone, so every code above 1 carries too little
+capacitance in the model. The same bench on the schematic
+(``--schematic``, tt) gives 0.04 %, 0.25 %, 0.19 % and 0.36 % at the same four
+points, so the extra weight of the larger bits comes from the drawn bank and
+its extracted wiring, not from the schematic's sizes.
+
+Fix: not made in this step. The bank must be made binary on the extracted
+core, in the tank block and its layout. The model keeps b0 as its step,
+because the binary weighting must stay the model's own equation for a bank
+wired out of order to show.
+
+
+23 Frequency points read before vctrl settles
+---------------------------------------------
+
+Seen in: scratch transients of the model bench at tt, band 4 and 0.9 V, on
+the extracted core.
+
+When the oscillation builds up, the varactors' mean charge changes and pulls
+vctrl 60 to 90 mV below its source. It recovers through the loop filter's
+10 kOhm with a time constant of about 20 ns. Started from noise as the tuning
+bench starts its points, vctrl read 0.85 to 0.87 V between 25 and 40 ns and
+the frequency 2426 to 2420 MHz. With vctrl within a few millivolts of 0.9 V
+the model bench reads 2408 to 2409 MHz, and the osc bench's settled run gives
+2412.9 MHz after 240 ns. A frequency read in that window is high by 0.3 to
+0.7 % at this point.
+
+Fix in the model bench: each point starts vctrl above its source by the shift
+that the oscillation will give it, predicted from the points already run and
+corrected by a secant through the reruns, and each point is taken at the
+mean vctrl over its measured cycles. The tuning bench still reads its points
+in that window.
