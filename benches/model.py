@@ -404,15 +404,18 @@ def main():
     if gate_net != "xvco.xdut.xcore.gatep":
         raise SystemExit(f"model: the gate beside tankp is {gate_net}, the noise run took "
                          f"xvco.xdut.xcore.gatep")
-    groups = pnoise_bench.densities(folder / "noise_tank.dat", membership,
-                                    pnoise_bench.TANK_GROUPS)
+    kvco = tank.kvco(settled.band, settled.mean_vctrl)
+    try:
+        groups = pnoise_bench.densities(folder / "noise_tank.dat", membership,
+                                        pnoise_bench.TANK_GROUPS)
+        gate_fm = pnoise_bench.bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends,
+                                                gate_net, kvco)
+    except noise.NoiseError as error:
+        raise SystemExit(f"model: {error}") from None
     sources = [pnoise_bench.pnoise.Source(name, "tank", *groups[name])
                for name in pnoise_bench.TANK_GROUPS]
     coil = noise.thermal_current(rp, celsius)
     sources.append(pnoise_bench.pnoise.Source("coil", "tank", coil, coil))
-    kvco = tank.kvco(settled.band, settled.mean_vctrl)
-    gate_fm = pnoise_bench.bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends,
-                                            gate_net, kvco)
     try:
         estimate = modelfit.reduced_estimate(
             sources, modelfit.ideal_tank_isf(tank.capacitance(settled.band, settled.mean_vctrl),
