@@ -200,6 +200,35 @@ def groups_of(devices):
 # Estimate
 # ------------------------------------------------------------------------------
 
+def densities(path, membership, names):
+    """White and offset densities of each named group, referred to the input."""
+    result = noise.read_noise(path)
+    try:
+        sums = noise.sum_members(result, membership)
+    except noise.NoiseError as error:
+        raise SystemExit(f"pnoise: {path.name}: {error}") from None
+    return {name: (noise.density_at(result.frequency, sums[name], WHITE),
+                   noise.density_at(result.frequency, sums[name], OFFSET))
+            for name in names}
+
+
+def bias_resistor_fm(path, membership, gate_ends, gate_net, kvco, offset=OFFSET):
+    """Linear L(offset) of the varactor bias resistors through kvco in Hz/V.
+
+    The bias resistors move the varactor gates, which the linear .noise
+    transfer to the tank misses. Each gate carries half the tuning slope,
+    and the two gates are uncorrelated.
+    """
+    gate = noise.read_noise(path)
+    resistors = [density for name, density in gate.output.items()
+                 if membership.get(name) == "varactor_bias"
+                 and gate_net in gate_ends.get(name, ())]
+    if not resistors:
+        raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
+    gate_density = noise.density_at(gate.frequency, sum(resistors), offset)
+    return 2 * pnoise.fm_noise(kvco / 2, gate_density, offset)
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     celsius = float(environment("SIGNOFF_TEMP"))
@@ -222,18 +251,8 @@ def main():
     if not rp > 0:
         raise SystemExit("pnoise: coil loss is not positive")
 
-    def densities(path, names):
-        result = noise.read_noise(path)
-        try:
-            sums = noise.sum_members(result, membership)
-        except noise.NoiseError as error:
-            raise SystemExit(f"pnoise: {path.name}: {error}") from None
-        return {name: (noise.density_at(result.frequency, sums[name], WHITE),
-                       noise.density_at(result.frequency, sums[name], OFFSET))
-                for name in names}
-
-    tank_groups = densities(folder / "noise_tank.dat", TANK_GROUPS)
-    tap_groups = densities(folder / "noise_tap.dat", TAP_GROUPS)
+    tank_groups = densities(folder / "noise_tank.dat", membership, TANK_GROUPS)
+    tap_groups = densities(folder / "noise_tap.dat", membership, TAP_GROUPS)
     group_sums = {"tank": noise.sum_members(noise.read_noise(folder / "noise_tank.dat"), membership),
                   "tap": noise.sum_members(noise.read_noise(folder / "noise_tap.dat"), membership)}
     group_frequency = {"tank": noise.read_noise(folder / "noise_tank.dat").frequency,
@@ -274,17 +293,7 @@ def main():
     kvco = abs(high - low) / KVCO_STEP
     loop = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), OFFSET)
 
-    # The bias resistors move the varactor gates, which the linear .noise
-    # transfer to the tank misses. Each gate carries half the tuning slope,
-    # and the two gates are uncorrelated.
-    gate = noise.read_noise(folder / "noise_gate.dat")
-    resistors = [density for name, density in gate.output.items()
-                 if membership.get(name) == "varactor_bias"
-                 and gate_net in gate_ends.get(name, ())]
-    if not resistors:
-        raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
-    gate_density = noise.density_at(gate.frequency, sum(resistors), OFFSET)
-    gate_fm = 2 * pnoise.fm_noise(kvco / 2, gate_density, OFFSET)
+    gate_fm = bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends, gate_net, kvco)
     shares = dict(estimate.shares, varactor_bias_fm=gate_fm)
     estimate = pnoise.Estimate(OFFSET, estimate.total + gate_fm, shares)
 
@@ -295,8 +304,8 @@ def main():
                             spectrum(source.name, source.node, offset))
               for source in sources]
         total = pnoise.estimate(at, isfs, offset).total
-        total += 2 * pnoise.fm_noise(kvco / 2, noise.density_at(
-            gate.frequency, sum(resistors), offset), offset)
+        total += bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends, gate_net,
+                                  kvco, offset)
         loop_at = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), offset)
         rows.append(f"{offset:.4e},{10 * math.log10(total):.2f},"
                     f"{10 * math.log10(loop_at):.2f},{10 * math.log10(total + loop_at):.2f}")

@@ -584,3 +584,35 @@ carries 6.8 to 7.2 fF to ground, and at tt bits 1 and 2 step 2.005 to 2.014
 and 4.029 to 4.053 times bit 0 over the five Vctrl points. The unit and
 fixed MIMs were then resized to re-centre the bands. Both steps are in the
 tank document, section 4.
+
+The first runs of the model bench, ``signoff sim signoff/nattankvco.toml
+model`` on the shared plates, showed the same fault from the other side: the
+model's frequency stood above the transistors' at every held-out point, by
+0.29 %, 0.94 %, 0.86 % and 1.15 % at bands 2, 4, 5 and 7 at tt, while its fit
+points agreed within 0.06 %. The same bench on the schematic
+(``--schematic``, tt) gave 0.04 %, 0.25 %, 0.19 % and 0.36 % at the same four
+points, so the extra weight of the larger bits came from the drawn bank. The
+model keeps b0 as its step, because the binary weighting must stay the
+model's own equation for a bank wired out of order to show.
+
+
+23 Frequency points read before vctrl settles
+---------------------------------------------
+
+Seen in: scratch transients of the model bench at tt, band 4 and 0.9 V, on
+the extracted core.
+
+When the oscillation builds up, the varactors' mean charge changes and pulls
+vctrl 60 to 90 mV below its source. It recovers through the loop filter's
+10 kOhm with a time constant of about 20 ns. Started from noise as the tuning
+bench starts its points, vctrl read 0.85 to 0.87 V between 25 and 40 ns and
+the frequency 2426 to 2420 MHz. With vctrl within a few millivolts of 0.9 V
+the model bench reads 2408 to 2409 MHz, and the osc bench's settled run gives
+2412.9 MHz after 240 ns. A frequency read in that window is high by 0.3 to
+0.7 % at this point.
+
+Fix in the model bench: each point starts vctrl above its source by the shift
+that the oscillation will give it, predicted from the points already run and
+corrected by a secant through the reruns, and each point is taken at the
+mean vctrl over its measured cycles. The tuning bench still reads its points
+in that window.
