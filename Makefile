@@ -105,9 +105,9 @@ mismatch: extract
 # side, each in its own folder under build/model-corners. A missed
 # model_agreement row still leaves a valid fit, so signoff's status is not
 # what decides the copy: the bench must have printed its figures.
-MODEL_CORNERS = tt ss_cold ff_hot
+FIT_CORNERS = tt ss_cold ff_hot
 
-model-corners: $(MODEL_CORNERS:%=model-corner-%)
+model-corners: $(FIT_CORNERS:%=model-corner-%)
 
 model-corner-%: extract
 	-signoff sim signoff/nattankvco.toml model --corner $* --out build/model-corners/$*

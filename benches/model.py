@@ -54,6 +54,10 @@ FIRST_GUESS = {"shiftleft": "-0.06", "shiftright": "-0.06", "shifttune": "-0.09"
 TUNE_GAIN = 0.5
 GAIN_RANGE = (0.2, 1.2)
 
+# frequency pushing at the settled point: a DC step into the tap, about 7 %
+# of the tail current, gives the tap's DC ISF for the tail chain's noise
+PUSH = 0.3e-3            # A
+
 ENABLE       = 5e-9      # s
 STARTUP_STOP = 125e-9    # s
 START_AMPLITUDE = 1e-3   # V
@@ -68,6 +72,7 @@ CARRIER = pnoise_bench.WHITE
 # operating point then loses the initial conditions of the varactor gates.
 NOISE_SOURCES = """
 itank xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
+itap  0 xvco.xdut.tap dc {tapdc} ac 1
 xcoilalone coilp coiln 0 0 coil
 icoil coiln coilp dc 0 ac 1
 """
@@ -189,6 +194,28 @@ def point_block(index):
     return "\n".join(lines)
 
 
+def push_block(label, current):
+    return f"""alterparam tapdc = {current:g}
+alterparam gateleft = $startleft
+alterparam gateright = $startright
+alterparam tunestart = $starttune
+reset
+tran 2p {STOP * 1e9:g}n
+let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
+meas tran first when tank=0 rise=1 td={TD * 1e9:g}n
+meas tran last when tank=0 rise={CYCLES + 1} td={TD * 1e9:g}n
+set first = $&first
+set last = $&last
+meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
+meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
+meas tran meantune avg v(xvco.vctrl) from=$first to=$last
+let frequency = {CYCLES} / (last - first)
+let meangate = (meanleft + meanright) / 2
+echo "push {label} {current:g} $&frequency $&meantune $&meangate"
+destroy all
+"""
+
+
 def deck():
     header = environment("SIGNOFF_HEADER")
     cells = environment("SIGNOFF_NETLIST")
@@ -200,7 +227,7 @@ def deck():
 .include {ROOT / 'circuits/nattankvco.spice'}
 .include {ROOT / 'benches/harness.spice'}
 
-.param band=4 tune=0.9 pdhigh=0 kick=0 noiserms=0
+.param band=4 tune=0.9 pdhigh=0 kick=0 noiserms=0 tapdc=0
 .param gateleft=0.2 gateright=0.2 tunestart=0.9
 vsupply supply 0 {{vdd}}
 vpd     pdsource 0 pwl(0 {{pdhigh}} {(ENABLE - 50e-12) * 1e9:g}n {{pdhigh}} {(ENABLE + 50e-12) * 1e9:g}n 0)
@@ -242,6 +269,10 @@ noise v(xvco.xdut.xcore.gatep) itank lin 2 {OFFSET:g} {CARRIER:g} 1
 setplot noise1
 wrdata noise_gate.dat all
 destroy all
+noise v(xvco.xdut.tap) itap lin 2 {OFFSET:g} {CARRIER:g} 1
+setplot noise1
+wrdata noise_tap.dat all
+destroy all
 
 ac lin 1 {CARRIER:g} {CARRIER:g}
 let admittance = 1 / (v(coilp) - v(coiln))
@@ -273,6 +304,16 @@ save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.vctrl) v(xvco.xdut.tap)
 alterparam kick = {KICK:g}
 
 {points}
+* ------------------------------------------------------------------------------
+* Frequency pushing at the settled point
+* ------------------------------------------------------------------------------
+
+* Both runs start from the settled point's last start values, with and
+* without a DC step into the tap.
+{push_block("base", 0.0)}
+{push_block("pushed", PUSH)}
+alterparam tapdc = 0
+
 * ------------------------------------------------------------------------------
 * Start-up from enable
 * ------------------------------------------------------------------------------
@@ -408,19 +449,25 @@ def main():
     try:
         groups = pnoise_bench.densities(folder / "noise_tank.dat", membership,
                                         pnoise_bench.TANK_GROUPS)
+        tap_groups = pnoise_bench.densities(folder / "noise_tap.dat", membership,
+                                            pnoise_bench.TAP_GROUPS)
         gate_fm = pnoise_bench.bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends,
                                                 gate_net, kvco)
     except noise.NoiseError as error:
         raise SystemExit(f"model: {error}") from None
     sources = [pnoise_bench.pnoise.Source(name, "tank", *groups[name])
                for name in pnoise_bench.TANK_GROUPS]
+    sources += [pnoise_bench.pnoise.Source(name, "tap", *tap_groups[name])
+                for name in pnoise_bench.TAP_GROUPS]
     coil = noise.thermal_current(rp, celsius)
     sources.append(pnoise_bench.pnoise.Source("coil", "tank", coil, coil))
     try:
+        pushing = modelfit.read_pushing(output)
+        tap = modelfit.tap_isf(pushing["base"], pushing["pushed"], kvco)
         estimate = modelfit.reduced_estimate(
             sources, modelfit.ideal_tank_isf(tank.capacitance(settled.band, settled.mean_vctrl),
                                              settled.amplitude),
-            OFFSET, {"varactor_bias_fm": gate_fm})
+            OFFSET, {"varactor_bias_fm": gate_fm}, tap=tap)
         jitter = modelfit.jitter_coefficient(estimate.total, OFFSET, settled.frequency)
     except ModelFitError as error:
         raise SystemExit(f"model: phase noise: {error}") from None
@@ -477,9 +524,13 @@ def main():
     print(f"amplitude_error_pct = {amplitude_error:.2f}")
     print(f"startup_error_ns = {startup_error:.2f}")
     print("note: pn_1mhz_dbc is a reduced estimate, .noise at 1 MHz and the carrier with the "
-          "coil's 4kT/Rp under the ISF of an ideal LC tank and the bias resistors' FM "
-          "through the fitted Kvco; the tail chain at the tap is left out")
+          "coil's 4kT/Rp under the ISF of an ideal LC tank, the tail chain at the tap under "
+          "its DC ISF from frequency pushing (its white term left out) and the bias "
+          "resistors' FM through the fitted Kvco")
     print(f"pn_1mhz_dbc = {estimate.total_dbc:.2f}")
+    for name in estimate.shares:
+        print(f"pn_1mhz_{name}_pct = {estimate.share_pct(name):.1f}")
+    print(f"isf_tap_dc = {tap.dc:.4e}")
     print(f"jitter_coefficient_s = {jitter:.4e}")
     for index, point in points.items():
         print(f"transistor point {index}: band {point.band} at {point.vctrl} V, "

@@ -332,10 +332,74 @@ def jitter_coefficient(linear_noise, offset, carrier):
     return linear_noise * offset ** 2 / carrier ** 3
 
 
-def reduced_estimate(sources, tank_isf, offset, extra=None):
-    """Estimate of tank-node sources under the ideal ISF, plus FM shares."""
+@dataclass(frozen=True)
+class PushRun:
+    current: float        # A, into the tap
+    frequency: float      # Hz
+    mean_vctrl: float     # V
+    mean_gate: float      # V, both varactor gates
+
+
+def read_pushing(text):
+    """Base and pushed runs of the frequency-pushing step, keyed by label.
+
+    A line reads 'push LABEL CURRENT FREQ MEAN_VCTRL MEAN_GATE' with LABEL
+    base or pushed, each exactly once.
+    """
+    runs = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "push":
+            continue
+        try:
+            if len(fields) != 6 or fields[1] not in ("base", "pushed"):
+                raise ValueError
+            values = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise ModelFitError(f"line {number}: garbled push line: {line.strip()}") from None
+        if not _finite(*values):
+            raise ModelFitError(f"line {number}: value that is not finite: {line.strip()}")
+        if fields[1] in runs:
+            raise ModelFitError(f"line {number}: push run {fields[1]} given twice")
+        runs[fields[1]] = PushRun(*values)
+    missing = sorted({"base", "pushed"} - set(runs))
+    if missing:
+        raise ModelFitError(f"push run missing: {', '.join(missing)}")
+    return runs
+
+
+def tap_isf(base, pushed, kvco):
+    """DC ISF of the tap in rad/C, from frequency pushing.
+
+    A slow current I into the tap moves the phase at s_dc I rad/s, so
+    s_dc = 2 pi df / dI. At offsets near 1 MHz the varactor gates hold their
+    charge, so the shift of their mean with the amplitude is part of the
+    pushing and stays in. vctrl is held through the loop filter's 10 kOhm
+    and recovers within tens of ns, so its dip during the short run is not:
+    the frequency falls by kvco (Hz/V, a magnitude) for each volt that vctrl
+    rises, and that share is taken out. Only the DC part is known, so rms is
+    set equal to it and the tap's white term drops out.
+    """
+    if not (_finite(base.current, pushed.current, kvco) and kvco > 0):
+        raise ModelFitError("pushing needs finite currents and a positive kvco")
+    step = pushed.current - base.current
+    if not abs(step) > 0:
+        raise ModelFitError("push runs hold the same tap current")
+    shift = (pushed.frequency - base.frequency) + kvco * (pushed.mean_vctrl - base.mean_vctrl)
+    sensitivity = abs(2 * math.pi * shift / step)
+    if not sensitivity > 0:
+        raise ModelFitError("the tap current does not move the frequency")
+    return isf.Isf(np.empty(0), np.empty(0), sensitivity, sensitivity)
+
+
+def reduced_estimate(sources, tank_isf, offset, extra=None, tap=None):
+    """Estimate of tank-node sources under the ideal ISF, tap sources under
+    the tap's DC ISF where one is given, plus FM shares."""
+    isfs = {"tank": tank_isf}
+    if tap is not None:
+        isfs["tap"] = tap
     try:
-        estimate = pnoise.estimate(sources, {"tank": tank_isf}, offset)
+        estimate = pnoise.estimate(sources, isfs, offset)
     except pnoise.PnoiseError as error:
         raise ModelFitError(str(error)) from None
     shares = dict(estimate.shares, **(extra or {}))

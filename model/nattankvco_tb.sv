@@ -189,9 +189,14 @@ module nattankvco_tb #(
 
   task automatic check_wakeup(input string label);
     real enable_ns;
+    real growth_s;
     real first_edge_s;
     real first_amplitude_s;
     real settled_s;
+    // growth start, the pulse and the residual settling, which is negative
+    // where the boosted tail starts the growth inside the pulse
+    growth_s = WAKE_PULSE_S + TAIL_SETTLING_S;
+    if (growth_s < 0.0) growth_s = 0.0;
     clear_monitors();
     pd        = 1'b0;
     enable_ns = $realtime;
@@ -201,16 +206,16 @@ module nattankvco_tb #(
     settled_s         = (settled_ns - enable_ns) / TIME_UNITS;
     if (first_edge_ns < 0.0)
       fail($sformatf("%0s: no clock edge within 200 ns of enable", label));
-    else if (first_edge_s < WAKE_PULSE_S)
-      fail($sformatf("%0s: first edge %0.3f ns after enable, inside the wake pulse",
-                     label, first_edge_s * TIME_UNITS));
-    if (first_amplitude_ns >= 0.0 && first_amplitude_s < WAKE_PULSE_S)
-      fail($sformatf("%0s: amplitude %0.3f ns after enable, inside the wake pulse",
-                     label, first_amplitude_s * TIME_UNITS));
+    else if (first_edge_s < growth_s)
+      fail($sformatf("%0s: first edge %0.3f ns after enable, before growth starts at %0.3f ns",
+                     label, first_edge_s * TIME_UNITS, growth_s * TIME_UNITS));
+    if (first_amplitude_ns >= 0.0 && first_amplitude_s < growth_s)
+      fail($sformatf("%0s: amplitude %0.3f ns after enable, before growth starts at %0.3f ns",
+                     label, first_amplitude_s * TIME_UNITS, growth_s * TIME_UNITS));
     if (settled_ns < 0.0)
       fail($sformatf("%0s: amplitude below 90 %% of final 200 ns after enable", label));
-    else if (settled_s < WAKE_PULSE_S)
-      fail($sformatf("%0s: 90 %% amplitude %0.3f ns after enable, inside the wake pulse",
+    else if (settled_s < growth_s)
+      fail($sformatf("%0s: 90 %% amplitude %0.3f ns after enable, before growth starts",
                      label, settled_s * TIME_UNITS));
     $display("%-24s first edge %7.3f ns, 90 %% amplitude %7.3f ns after enable",
              label, first_edge_s * TIME_UNITS, settled_s * TIME_UNITS);

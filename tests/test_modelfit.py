@@ -289,6 +289,71 @@ def test_estimate_adds_fm_share():
     assert more.total == pytest.approx(2 * base.total)
 
 
+PUSH_LINES = """push base 0 2.4193e9 0.9045 0.1210
+push pushed 0.0003 2.4223e9 0.9045 0.1210
+"""
+
+
+def test_pushing_lines_and_known_isf():
+    runs = modelfit.read_pushing(PUSH_LINES)
+    tap = modelfit.tap_isf(runs["base"], runs["pushed"], 270e6)
+    # 3 MHz for 0.3 mA at a fixed bias: 2 pi 1e10 rad/C
+    assert tap.dc == pytest.approx(2 * math.pi * 1e10, rel=1e-6)
+    assert tap.rms == tap.dc
+
+
+def test_pushing_takes_out_the_vctrl_dip_only():
+    # vctrl 2 mV down at the pushed run raises it by 0.54 MHz, which is taken out
+    base = modelfit.PushRun(0.0, 2.4193e9, 0.9045, 0.1210)
+    pushed = modelfit.PushRun(3e-4, 2.4223e9 + 0.54e6, 0.9025, 0.1210)
+    assert modelfit.tap_isf(base, pushed, 270e6).dc == pytest.approx(2 * math.pi * 1e10, rel=1e-6)
+    # the gates' shift with the amplitude is part of the pushing and stays in
+    pushed = modelfit.PushRun(3e-4, 2.4223e9, 0.9045, 0.1265)
+    assert modelfit.tap_isf(base, pushed, 270e6).dc == pytest.approx(2 * math.pi * 1e10, rel=1e-6)
+
+
+def test_pushing_in_either_order_and_sign():
+    base = modelfit.PushRun(0.0, 2.4193e9, 0.9, 0.12)
+    down = modelfit.PushRun(-3e-4, 2.4163e9, 0.9, 0.12)
+    up = modelfit.PushRun(3e-4, 2.4223e9, 0.9, 0.12)
+    assert modelfit.tap_isf(base, down, 270e6).dc == pytest.approx(
+        modelfit.tap_isf(up, base, 270e6).dc, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "push base 0 2.4193e9 0.9045 0.1210\n",
+    "push base 0 2.4193e9 0.9045\npush pushed 0.0003 2.4223e9 0.9045 0.1210\n",
+    "push base 0 nan 0.9045 0.1210\npush pushed 0.0003 2.4223e9 0.9045 0.1210\n",
+    PUSH_LINES + "push base 0 2.4193e9 0.9045 0.1210\n",
+    "push other 0 2.4193e9 0.9045 0.1210\npush pushed 0.0003 2.4223e9 0.9045 0.1210\n",
+])
+def test_pushing_lines_that_fail(text):
+    with pytest.raises(ModelFitError):
+        modelfit.read_pushing(text)
+
+
+def test_pushing_with_no_step_or_shift_fails():
+    base = modelfit.PushRun(0.0, 2.4193e9, 0.9, 0.12)
+    with pytest.raises(ModelFitError):
+        modelfit.tap_isf(base, base, 270e6)
+    with pytest.raises(ModelFitError):
+        modelfit.tap_isf(base, modelfit.PushRun(3e-4, 2.4193e9, 0.9, 0.12), 270e6)
+
+
+def test_tap_sources_enter_under_the_tap_isf():
+    tank = modelfit.ideal_tank_isf(1.42e-12, 1.3)
+    tap = modelfit.tap_isf(modelfit.PushRun(0.0, 2.4193e9, 0.9, 0.12),
+                           modelfit.PushRun(3e-4, 2.4223e9, 0.9, 0.12), 270e6)
+    sources = [Source("tank", "tank", 1e-23, 1e-23), Source("tail", "tap", 1e-25, 4e-24)]
+    estimate = modelfit.reduced_estimate(sources, tank, 1e6, tap=tap)
+    # only the density at the offset counts at the tap
+    assert estimate.shares["tail"] == pytest.approx(
+        tap.dc ** 2 * 4e-24 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9)
+    with pytest.raises(ModelFitError):
+        modelfit.reduced_estimate(sources, tank, 1e6)
+
+
 def test_jitter_coefficient():
     assert modelfit.jitter_coefficient(1e-12, 1e6, 2e9) == pytest.approx(1e-12 * 1e12 / 8e27)
     with pytest.raises(ModelFitError):

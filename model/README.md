@@ -47,12 +47,14 @@ The frequency is 1 / (2 pi sqrt(L C)) and is taken again at every half period,
 so a change of band or vctrl acts within half a cycle.
 
 The final amplitude is (2 / pi) Itail Rp, limited by the headroom. After pd
-falls, nothing grows during the wake pulse and the residual tail settling. The
-envelope then rises from the start amplitude towards the final amplitude with
-the growth time constant, as in a van der Pol oscillator. outp and outn toggle
-once the envelope reaches the least amplitude that the buffer turns into a
-clock. A rising pd clears both outputs and the amplitude at once, and the next
-enable starts the wake-up again, however short the power-down was.
+falls, nothing grows until the wake pulse and the residual tail settling have
+passed; the settling is negative where the boosted tail starts the growth
+inside the pulse, as it does on the transistors. The envelope then rises from
+the start amplitude towards the final amplitude with the growth time constant,
+as in a van der Pol oscillator. outp and outn toggle once the envelope reaches
+the least amplitude that the buffer turns into a clock. A rising pd clears both
+outputs and the amplitude at once, and the next enable starts the wake-up
+again, however short the power-down was.
 
 The timing error is a random walk. Each half period T/2 adds a Gaussian
 increment of variance JITTER_COEFFICIENT_S times T/2, so the jitter accumulated
@@ -73,7 +75,7 @@ a non-zero exit. Its checks are listed below.
 |---|---|
 | reset | no unknown outp, outn or amplitude at any change or 0.1 ns sample after pd is first asserted |
 | power-down | outputs and amplitude zero 1 fs after pd rises, and no edge while pd stays high as band and vctrl move |
-| wake-up | first edge and 90 % of the final amplitude within 200 ns of enable and not before the wake pulse ends, also after a 50 ps power-down |
+| wake-up | first edge and 90 % of the final amplitude within 200 ns of enable and not before growth starts, also after a 50 ps power-down |
 | amplitude | settled amplitude within 0.1 % of the equation |
 | band order | frequency rises at every step of the code from 7 to 0 at 0.9 V |
 | tuning | frequency falls at every 0.1 V step of vctrl from 0.3 to 1.5 V at bands 0, 3 and 7 |
