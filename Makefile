@@ -24,7 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # real-number model, linted and run in its testbench on each corner package
-MODEL_CORNERS ?= tests/cases/model_corner_tt.sv
+MODEL_CORNERS ?= tests/cases/model_corner_tt.sv $(sort $(wildcard model/corners/nattankvco_*.sv))
 
 model-lint:
 	@test -n "$(strip $(MODEL_CORNERS))" || { echo "model-lint: no corner package" >&2; exit 1; }
@@ -74,17 +74,18 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
-# datasheet plots from fresh runs on the extracted core
+# datasheet plots from fresh runs on the extracted core; the runs also hold
+# the datasheet's figures at the three corners
 DATASHEET_RUNS = build/signoff/datasheet
-datasheet-plots: extract
+datasheet-plots: extract layout-png
 	signoff sim signoff/nattankvco.toml tuning --corner ss_cold,tt,ff_hot -j 3 --out $(DATASHEET_RUNS)/tuning
-	signoff sim signoff/nattankvco.toml osc pnoise --corner tt --samples 0 -j 2 --out $(DATASHEET_RUNS)/tt
+	signoff sim signoff/nattankvco.toml osc pnoise pdown --corner ss_cold,tt,ff_hot --samples 0 -j 6 --out $(DATASHEET_RUNS)/corners
 	$(PYTHON) scripts/datasheet_plots.py --out doc \
 	  --run "signoff sim on commit $$(git describe --always --dirty), extracted core" \
 	  --tuning ss_cold=$(DATASHEET_RUNS)/tuning/spec/tuning/ss_cold/run.log \
 	  --tuning tt=$(DATASHEET_RUNS)/tuning/spec/tuning/tt/run.log \
 	  --tuning ff_hot=$(DATASHEET_RUNS)/tuning/spec/tuning/ff_hot/run.log \
-	  --osc $(DATASHEET_RUNS)/tt/spec/osc/tt --pnoise $(DATASHEET_RUNS)/tt/spec/pnoise/tt
+	  --osc $(DATASHEET_RUNS)/corners/spec/osc/tt --pnoise $(DATASHEET_RUNS)/corners/spec/pnoise/tt
 
 # amplitude against tail current at typical
 tail-sweep:

@@ -31,8 +31,11 @@ L3  Start-up measured against the run's own end     medium    Final amplitude fr
 L4  Tail filter corner near 4 MHz leaves reference  medium    Running filter of 150 kOhm and 13 pF (about     pnoise bench prints the tail chain's share
     and mirror noise at 1 MHz unfiltered                      2 us, 80 kHz corner), bypassed only during the
                                                               wake pulse
-L5  Swapped b1 and b2 escape a model fitted on      medium    Bank step fitted from b0 alone, bands 2 and 4   pending: the model and the fault bank_bit_order
-    codes 0, 1, 6 and 7                                       held out                                        are not built yet
+L5  Swapped b1 and b2 escape a model fitted on      medium    Bank step fitted from b0 alone, bands 2 and 4   model bench at every corner (row
+    codes 0, 1, 6 and 7                                       held out                                        model_agreement); the fault bank_bit_order,
+                                                                                                              which swaps both gates in the tank and the
+                                                                                                              drawn core, read 2.64 % at tt in a run of the
+                                                                                                              patched copy and is caught by that row in CI
 ==  ==============================================  ========  ==============================================  ===============================================
 
 3 Budgets
@@ -131,8 +134,10 @@ C4  The boost could charge a tenfold filter          medium    Show the faulted 
     capacitor within the pulse and mask the fault                                                               row startup in the first cut's CI; since the
                                                                                                                 core is drawn its patch no longer reaches the
                                                                                                                 benches (design failures, section 20)
-C5  The model bench may start its varactor gates     low       One start routine and tolerance in both          pending: the model is not built yet; the rule
-    differently from the tuning bench                                                                           is in its pending description
+C5  The model bench may start its varactor gates     low       One start routine and tolerance in both          model bench: each point starts its gates from
+    differently from the tuning bench                                                                           the shift predicted by the points before,
+                                                                                                                reruns above 6 mV and rejects a point above
+                                                                                                                10 mV from vvar, as the tuning bench does
 C6  The tuning bench's CPU time was not budgeted     low       Measure CI's wall time and each bench's CPU      section 6 of the README
                                                                time
 ==  ===============================================  ========  ===============================================  ===============================================
@@ -215,12 +220,12 @@ Id  Failing case                                     Severity  Fix              
 E1  Varactor fingers of 50 um carry about 48 Ohm of  high      Fingers of 5 um or less, contacted at both       pending as varactor_gate_resistance; no bench
     gate poly a side, a branch Q near 1.6 and a                ends, with the estimated gate resistance in      sees it, since the kit's models hold no gate
     tank Q near 4, which no bench sees                         the netlists and a branch Q row                  resistance and extraction is capacitance only
-E2  The off reset nfet conducts when the gate swings high      A reset switch that stays off with a terminal    pending as reset_switch_leakage (design
-    to about -0.46 V at Vctrl 0.3 V, pumping the               at -0.5 V, and a bench of the gate's average     failures, section 12: 72 nA at ff_hot in a sine
-    gate mean over microseconds                                current                                          test)
+E2  The off reset nfet conducts when the gate        high      A reset switch that stays off with a terminal    pending as reset_switch_leakage (design
+    swings to about -0.46 V at Vctrl 0.3 V,                    at -0.5 V, and a bench of the gate's average     failures, section 12: 72 nA at ff_hot in a sine
+    pumping the gate mean over microseconds                    current                                          test)
 E3  The core's schematic carries no wire loads, so   medium    Wire loads from the extraction on the            the benches and sweeps run on the extracted
     it runs about 4 % high against the extracted               schematic, or every figure taken on the          core (plan changes, section 9); the model is
-    core                                                       extracted core                                   not built yet
+    core                                                       extracted core                                   fitted from runs of the extracted core
 E4  CPU of the longest configuration near 200        medium    Time one extracted CI run, cut bench cost        README section 6 (CI wall time and each bench's
     minutes at a 1.35 slowdown                                                                                  CPU time); osc_cpu_budget pending
 E5  The boost trim amplifier is a feedback loop      medium    A loop-gain bench with its phase margin at       pending as trim_amplifier_stability; its
@@ -230,4 +235,29 @@ E6  gatep and gaten are not ports, so the extracted  low       Named nets that a
     net might lose its name                                                                                     extracted core (osc and tuning at every corner)
 E7  The gate bias resistors act through Kvco, which  low       Count them as a frequency-noise term             pnoise bench prints varactor_bias_fm, added to
     a tank injection misses                                                                                     the total
+==  ===============================================  ========  ===============================================  ===============================================
+
+10 Findings of the model and the datasheet
+------------------------------------------
+
+Building the model bench on the extracted core showed the cases below. They
+are faults of the drawn bank and of the benches, found by running them, not
+by a review of the plan, and the bank's fix keeps its topology and its
+switch width a bit, so no fresh review of the plan was run. The table below
+lists each case and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+M1  The drawn bank is not binary: bits 1 and 2 add   high      Unit cells, each with its own MIM, switch,       tuning bench at every corner (bits 1 and 2 at
+    2.2 to 2.4 and 4.6 to 5.1 steps, so the model              pull-up and plate strap (design failures,        2.005 to 2.014 and 4.029 to 4.053 steps at
+    missed bands 4 to 7 by up to 1.26 %                        section 22)                                      tt); model bench (row model_agreement)
+M2  The tuning bench reads its points 25 to 40 ns    medium    Start vctrl above its source by its predicted    model bench (design failures, section 23);
+    after the start, while vctrl is still 60 to 90             dip, as the model bench does                     the tuning bench is not changed, pending as
+    mV below its source, so its frequencies read                                                                tuning_vctrl_window
+    0.3 to 0.7 % high
+M3  The model's jitter coefficient comes from a      low       Take the tap's DC ISF from frequency pushing     pending as model_jitter_coefficient, with the
+    reduced phase-noise estimate, which first left             at the settled point, with the vctrl dip taken   model bench's and the pnoise bench's figures
+    out the tail chain, 48 % of the pnoise bench's             out; its white term is still left out
+    estimate at tt
 ==  ===============================================  ========  ===============================================  ===============================================

@@ -301,14 +301,14 @@ section 11, from ``signoff sim signoff/nattankvco.toml osc --corner CORNER
 --samples 0`` and, for the mismatch line, ``signoff sim
 signoff/nattankvco.toml osc --corner tt`` with its 10 samples.
 
-==============  =======  ============  ============  ======  ========  =========
-Corner          t90 ns   Amplitude %   Frequency %   Vpk V   MHz       Pulse ns
-==============  =======  ============  ============  ======  ========  =========
-tt              51.38    0.845         0.0061        1.3169  2450.91   60.46
-ss_cold         55.59    0.707         0.0133        1.3270  2335.90   71.51
-ff_hot          49.32    1.847         0.0395        1.4132  2575.66   59.17
-tt, 10 samples  42.9-48  0.41-2.09     0.0049-0.103  1.298+  2449-2452 60.0-61.0
-==============  =======  ============  ============  ======  ========  =========
+==============  =======  ===========  ============  ======  =========  =========
+Corner          t90 ns   Amplitude %  Frequency %   Vpk V   MHz        Pulse ns
+==============  =======  ===========  ============  ======  =========  =========
+tt              51.38    0.845        0.0061        1.3169  2450.91    60.46
+ss_cold         55.59    0.707        0.0133        1.3270  2335.90    71.51
+ff_hot          49.32    1.847        0.0395        1.4132  2575.66    59.17
+tt, 10 samples  42.9-48  0.41-2.09    0.0049-0.103  1.298+  2449-2452  60.0-61.0
+==============  =======  ===========  ============  ======  =========  =========
 
 The frequency distance misses 0.1 % in two of the ten samples at tt (0.1029 %
 and 0.1004 %, a third reads 0.0996 %), so the row wake_frequency_mismatch is

@@ -174,3 +174,31 @@ fault stays planted and stands in the pending list as a miss. A second
 circuit fault, boost_diode_units, makes the boost diode of the bias block ten
 times narrower, as a slipped unit, and the row wake_settling catches it. The
 bias block stays a schematic, so the slip reaches every bench.
+
+12 Bank of unit cells
+---------------------
+
+The plan's bank scales one switch and one plate a bit with the bit's weight.
+Drawn that way, each bit's plate carried about 19 to 26 fF of wiring to vss
+whatever the bit, so the off-state capacitance did not follow the weight and
+the steps came out about 1 : 2.2 : 4.7 on the extracted core (design
+failures, section 22). The bank is now built of identical unit cells, each a
+unit MIM of 6.25 um with its own two-finger switch of 16 um, its own pull-up
+and its own plate strap, one cell for bit 0, two for bit 1 and four for bit 2
+on each side. The switch width a bit and the topology are unchanged, so the
+plan's reviews still apply; the unit MIM grew and the fixed MIM shrank to 20
+by 20.25 um to re-centre the bands (the tank document, section 4).
+
+13 Model and its bench
+----------------------
+
+The plan's model starts its growth after the wake pulse and the residual
+tail settling. On the transistors the boosted tail starts the growth inside
+the pulse, about 36 ns after enable at tt, so the fitted settling is
+negative (-18.6 to -33.9 ns over the corners) and the model's testbench
+checks that no edge comes before the growth starts, not before the pulse
+ends. The model bench takes the jitter coefficient from its own reduced
+phase-noise estimate, with the tail chain under the tap's DC ISF from
+frequency pushing, because the pnoise bench's injection runs would double its
+CPU time; the estimate lies 0.6 to 2.8 dB under the pnoise bench's over the
+corners and stands in the pending list.
