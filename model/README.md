@@ -11,8 +11,9 @@ alone.
 
 The parameters of one corner sit in the package `nattankvco_corner`, one file a
 corner in `corners/` (`nattankvco_tt.sv`, `nattankvco_ss_cold.sv`,
-`nattankvco_ff_hot.sv`), each written by the model bench's fit. Exactly one
-corner file is compiled, ahead of the model:
+`nattankvco_ff_hot.sv`), each written by the model bench's fit and copied here
+by `make model-corners`, which names the command and the commit in the file's
+banner. Exactly one corner file is compiled, ahead of the model:
 
 ```
 iverilog -g2012 model/corners/nattankvco_tt.sv model/nattankvco.sv pll.sv
@@ -66,8 +67,9 @@ time precision are kept.
 ## 4 Verification
 
 `make model-test` lints the model with Verilator and runs `nattankvco_tb.sv` in
-Icarus on every corner file in `MODEL_CORNERS` (by default the hand-written test
-corner `tests/cases/model_corner_tt.sv`). The testbench ends with `PASS`, or
+Icarus on every corner file in `MODEL_CORNERS`: by default the hand-written test
+corner `tests/cases/model_corner_tt.sv` and the three fitted corners in
+`corners/`. The testbench ends with `PASS`, or
 with `FAIL:` and the first reason followed by the simulator's fatal message and
 a non-zero exit. Its checks are listed below.
 
