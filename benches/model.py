@@ -114,7 +114,9 @@ def prediction(index):
     return lambda name: (f"{1 - weight:.6f} * {name}[{5 + lower}] + {weight:.6f} * {name}[{5 + upper}]")
 
 
-def run_block(index, level):
+def measured_run():
+    """One kicked transient from the current start values, with the cycle
+    window and the mean gates and vctrl over it."""
     return f"""alterparam gateleft = $startleft
 alterparam gateright = $startright
 alterparam tunestart = $starttune
@@ -128,7 +130,11 @@ set last = $&last
 meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
 meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
 meas tran meantune avg v(xvco.vctrl) from=$first to=$last
-let shiftleft[{index}] = meanleft - $startleft
+"""
+
+
+def run_block(index, level):
+    return measured_run() + f"""let shiftleft[{index}] = meanleft - $startleft
 let shiftright[{index}] = meanright - $startright
 let shifttune[{index}] = meantune - $starttune
 let gateoffset = 1000 * max(abs(meanleft - $vvar), abs(meanright - $vvar))
@@ -195,21 +201,7 @@ def point_block(index):
 
 
 def push_block(label, current):
-    return f"""alterparam tapdc = {current:g}
-alterparam gateleft = $startleft
-alterparam gateright = $startright
-alterparam tunestart = $starttune
-reset
-tran 2p {STOP * 1e9:g}n
-let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
-meas tran first when tank=0 rise=1 td={TD * 1e9:g}n
-meas tran last when tank=0 rise={CYCLES + 1} td={TD * 1e9:g}n
-set first = $&first
-set last = $&last
-meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
-meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
-meas tran meantune avg v(xvco.vctrl) from=$first to=$last
-let frequency = {CYCLES} / (last - first)
+    return f"alterparam tapdc = {current:g}\n" + measured_run() + f"""let frequency = {CYCLES} / (last - first)
 let meangate = (meanleft + meanright) / 2
 echo "push {label} {current:g} $&frequency $&meantune $&meangate"
 destroy all
