@@ -34,8 +34,9 @@ L4  Tail filter corner near 4 MHz leaves reference  medium    Running filter of 
 L5  Swapped b1 and b2 escape a model fitted on      medium    Bank step fitted from b0 alone, bands 2 and 4   model bench at every corner (row
     codes 0, 1, 6 and 7                                       held out                                        model_agreement); the fault bank_bit_order,
                                                                                                               which swaps both gates in the tank and the
-                                                                                                              drawn core, read 2.64 % at tt in a run of the
-                                                                                                              patched copy and is caught by that row in CI
+                                                                                                              drawn core, caught by that row with 2.49 to
+                                                                                                              2.85 % at the three corners (CI on commit
+                                                                                                              1cf7c93)
 ==  ==============================================  ========  ==============================================  ===============================================
 
 3 Budgets

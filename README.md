@@ -39,7 +39,10 @@ tuning, pnoise, pdown and model, and `signoff run
 signoff/nattankvco_core.toml` for core_amplitude. signoff's own lines say "on
 the schematic" for these runs, because the coil, buffer and bias stay
 schematics; the core in every run is the project's extraction. Rows that are
-not met stand in `signoff/pending` with their reason. The phase noise is an
+not met stand in `signoff/pending` with their reason. One run of `.ci/run` on
+a clean clone of commit 1cf7c93, which differs from e6a1a29 in documents,
+the fitted corners' banners and a rewrite of the model bench that leaves its
+deck unchanged, printed the same figure for every row. The phase noise is an
 estimate from .noise densities at the bias point and a 16-phase ISF from
 charge injection, which ignores cyclostationary noise.
 
@@ -76,12 +79,12 @@ The tuning bench reads its points while vctrl is still recovering through
 the loop filter, so the tuning rows above may read 0.3 to 0.7 % high in
 frequency; this stands in `signoff/pending` as tuning_vctrl_window.
 
-The planted faults are run by `signoff run` in CI. bank_bit_order swaps the
-b1 and b2 switch gates in a copy of the tank and the drawn core; the model
-bench on that copy read 2.64 % at tt, so model_agreement catches it.
-boost_diode_units is aimed at wake_settling and pair_cross_via at the core's
-LVS. tail_filter_units cannot reach the drawn core's extraction, and stands
-in `signoff/pending`.
+The planted faults were run by `signoff run` in that CI run.
+bank_bit_order swaps the b1 and b2 switch gates in a copy of the tank and the
+drawn core, and model_agreement caught it with 2.49 to 2.85 % at the three
+corners. boost_diode_units was caught by wake_settling (91 to 121 %) and
+pair_cross_via by the core's LVS. tail_filter_units cannot reach the drawn
+core's extraction, and stands in `signoff/pending`.
 
 The drawn core is 186.8 um by 232.3 um, 43392 um2 (core.area_um2 of the
 LVS), with 2113 fF of extracted wiring. With the coil and its fill keep-out
@@ -194,10 +197,12 @@ the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
 
 ## 6 CI time
 
-The last timed run of `.ci/run`, on a clean clone of commit 3bb5013 with 8
-cores and an empty HOME, took 1282 s of wall time (21 min 22 s) and exited
-0; it came before the model bench and the fault bank_bit_order, which add a
-model run at each corner and three more for the fault. The table below gives
+The run of `.ci/run` on a clean clone of commit 1cf7c93, with 8 cores, an
+empty HOME and nothing else running, took 1534 s of wall time (25 min 34 s)
+and 132 min of user CPU, and exited 0. The spec group of
+`signoff/nattankvco.toml` took 917 s and its faults 478 s. The run before the
+model bench and the fault bank_bit_order, on commit 3bb5013, took 1282 s
+while it shared the machine with a sweep. The table below gives
 one run of each bench at tt on the extracted core, from the shell's `time`
 or `/usr/bin/time` around `signoff sim signoff/nattankvco.toml BENCH
 --corner tt` (`--samples 0` for osc), against the plan's CPU budget. The
