@@ -439,12 +439,15 @@ def main():
                          f"xvco.xdut.xcore.gatep")
     kvco = tank.kvco(settled.band, settled.mean_vctrl)
     try:
-        groups = pnoise_bench.densities(folder / "noise_tank.dat", membership,
-                                        pnoise_bench.TANK_GROUPS)
-        tap_groups = pnoise_bench.densities(folder / "noise_tap.dat", membership,
-                                            pnoise_bench.TAP_GROUPS)
-        gate_fm = pnoise_bench.bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends,
-                                                gate_net, kvco)
+        groups = pnoise_bench.densities(
+            pnoise_bench.group_spectra(folder / "noise_tank.dat", membership),
+            pnoise_bench.TANK_GROUPS)
+        tap_groups = pnoise_bench.densities(
+            pnoise_bench.group_spectra(folder / "noise_tap.dat", membership),
+            pnoise_bench.TAP_GROUPS)
+        gate_fm = pnoise_bench.bias_resistor_fm(
+            pnoise_bench.bias_resistor_spectrum(folder / "noise_gate.dat", membership, gate_ends,
+                                                gate_net), kvco)
     except noise.NoiseError as error:
         raise SystemExit(f"model: {error}") from None
     sources = [pnoise_bench.pnoise.Source(name, "tank", *groups[name])

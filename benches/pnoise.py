@@ -200,33 +200,44 @@ def groups_of(devices):
 # Estimate
 # ------------------------------------------------------------------------------
 
-def densities(path, membership, names):
-    """White and offset densities of each named group, referred to the input."""
+def group_spectra(path, membership):
+    """Frequencies and the summed density of each group in one noise run."""
     result = noise.read_noise(path)
     try:
         sums = noise.sum_members(result, membership)
     except noise.NoiseError as error:
         raise SystemExit(f"pnoise: {path.name}: {error}") from None
-    return {name: (noise.density_at(result.frequency, sums[name], WHITE),
-                   noise.density_at(result.frequency, sums[name], OFFSET))
+    return result.frequency, sums
+
+
+def densities(spectra, names, offset=OFFSET):
+    """White and offset densities of each named group, referred to the input."""
+    frequency, sums = spectra
+    return {name: (noise.density_at(frequency, sums[name], WHITE),
+                   noise.density_at(frequency, sums[name], offset))
             for name in names}
 
 
-def bias_resistor_fm(path, membership, gate_ends, gate_net, kvco, offset=OFFSET):
-    """Linear L(offset) of the varactor bias resistors through kvco in Hz/V.
-
-    The bias resistors move the varactor gates, which the linear .noise
-    transfer to the tank misses. Each gate carries half the tuning slope,
-    and the two gates are uncorrelated.
-    """
+def bias_resistor_spectrum(path, membership, gate_ends, gate_net):
+    """Frequencies and the summed density of the bias resistors on gate_net."""
     gate = noise.read_noise(path)
     resistors = [density for name, density in gate.output.items()
                  if membership.get(name) == "varactor_bias"
                  and gate_net in gate_ends.get(name, ())]
     if not resistors:
         raise SystemExit(f"pnoise: no gate bias resistor on {gate_net} in the gate noise run")
-    gate_density = noise.density_at(gate.frequency, sum(resistors), offset)
-    return 2 * pnoise.fm_noise(kvco / 2, gate_density, offset)
+    return gate.frequency, sum(resistors)
+
+
+def bias_resistor_fm(spectrum, kvco, offset=OFFSET):
+    """Linear L(offset) of the varactor bias resistors through kvco in Hz/V.
+
+    The bias resistors move the varactor gates, which the linear .noise
+    transfer to the tank misses. Each gate carries half the tuning slope,
+    and the two gates are uncorrelated.
+    """
+    frequency, density = spectrum
+    return 2 * pnoise.fm_noise(kvco / 2, noise.density_at(frequency, density, offset), offset)
 
 
 def main():
@@ -251,22 +262,19 @@ def main():
     if not rp > 0:
         raise SystemExit("pnoise: coil loss is not positive")
 
-    tank_groups = densities(folder / "noise_tank.dat", membership, TANK_GROUPS)
-    tap_groups = densities(folder / "noise_tap.dat", membership, TAP_GROUPS)
-    group_sums = {"tank": noise.sum_members(noise.read_noise(folder / "noise_tank.dat"), membership),
-                  "tap": noise.sum_members(noise.read_noise(folder / "noise_tap.dat"), membership)}
-    group_frequency = {"tank": noise.read_noise(folder / "noise_tank.dat").frequency,
-                       "tap": noise.read_noise(folder / "noise_tap.dat").frequency}
-
-    def spectrum(name, node, offset):
-        if name == "coil":
-            return coil
-        return noise.density_at(group_frequency[node], group_sums[node][name], offset)
-
-    sources = [pnoise.Source(name, "tank", *tank_groups[name]) for name in TANK_GROUPS]
-    sources += [pnoise.Source(name, "tap", *tap_groups[name]) for name in TAP_GROUPS]
+    spectra = {"tank": group_spectra(folder / "noise_tank.dat", membership),
+               "tap": group_spectra(folder / "noise_tap.dat", membership)}
     coil = noise.thermal_current(rp, celsius)
-    sources.append(pnoise.Source("coil", "tank", coil, coil))
+
+    def sources_at(offset):
+        """Every source, with its density at the offset."""
+        tank_groups = densities(spectra["tank"], TANK_GROUPS, offset)
+        tap_groups = densities(spectra["tap"], TAP_GROUPS, offset)
+        return ([pnoise.Source(name, "tank", *tank_groups[name]) for name in TANK_GROUPS]
+                + [pnoise.Source(name, "tap", *tap_groups[name]) for name in TAP_GROUPS]
+                + [pnoise.Source("coil", "tank", coil, coil)])
+
+    sources = sources_at(OFFSET)
 
     # reference run and injection plan
     ngspice(folder, "reference", transient_deck("reference"))
@@ -293,19 +301,17 @@ def main():
     kvco = abs(high - low) / KVCO_STEP
     loop = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), OFFSET)
 
-    gate_fm = bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends, gate_net, kvco)
+    bias_resistors = bias_resistor_spectrum(folder / "noise_gate.dat", membership, gate_ends,
+                                            gate_net)
+    gate_fm = bias_resistor_fm(bias_resistors, kvco)
     shares = dict(estimate.shares, varactor_bias_fm=gate_fm)
     estimate = pnoise.Estimate(OFFSET, estimate.total + gate_fm, shares)
 
     # the estimate over offset, for the datasheet's plot
     rows = []
     for offset in CURVE_OFFSETS:
-        at = [pnoise.Source(source.name, source.node, source.white,
-                            spectrum(source.name, source.node, offset))
-              for source in sources]
-        total = pnoise.estimate(at, isfs, offset).total
-        total += bias_resistor_fm(folder / "noise_gate.dat", membership, gate_ends, gate_net,
-                                  kvco, offset)
+        total = pnoise.estimate(sources_at(offset), isfs, offset).total
+        total += bias_resistor_fm(bias_resistors, kvco, offset)
         loop_at = pnoise.fm_noise(kvco, pnoise.resistor_voltage(LOOP_FILTER, celsius), offset)
         rows.append(f"{offset:.4e},{10 * math.log10(total):.2f},"
                     f"{10 * math.log10(loop_at):.2f},{10 * math.log10(total + loop_at):.2f}")
