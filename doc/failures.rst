@@ -616,3 +616,23 @@ that the oscillation will give it, predicted from the points already run and
 corrected by a secant through the reruns, and each point is taken at the
 mean vctrl over its measured cycles. The tuning bench still reads its points
 in that window.
+
+
+24 Model growth held back to the end of the wake pulse
+------------------------------------------------------
+
+Seen in: ``make model-test`` on the first fitted corners, and the model bench
+at tt on the extracted core. The model started its envelope only after the
+wake pulse and a settling time that the fit could not make negative, so the
+fit clamped the settling to 0 and the model's t90 came 22.76 ns after the
+transistors'. Its testbench also failed any edge inside the wake pulse.
+
+Cause: on the transistors the boost charges the tail's filter within the
+pulse, and the oscillation starts growing about 36 ns after enable at tt,
+inside the 60 ns pulse.
+
+Fix: the settling is fitted as the time from the end of the pulse to the
+start of growth and may be negative (-18.6 to -33.9 ns over the corners), and
+the testbench fails an edge before growth starts, not before the pulse ends.
+The model bench then gives a t90 within 0.8 ns of the transistors' at every
+corner (``signoff sim signoff/nattankvco.toml model --corner CORNER``).
