@@ -63,12 +63,20 @@ layout:
 	@test -f build/layout/core.gds
 
 # the project's extraction: Magic's netlist of the core with parallel
-# fingers merged, which signoff holds to the schematic and to Magic's
-# capacitance through the core's extracted key
+# fingers merged and each MOS's gate resistance and each varactor's channel
+# added, which signoff holds to the schematic and to Magic's capacitance
+# through the core's extracted key
+MAGIC_TECH = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+KIT_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined
+
 extract: layout
-	rm -f build/extracted/core.spice build/extracted/core_merged.spice
+	rm -f build/extracted/core.spice build/extracted/core_merged.spice build/extracted/core_annotated.spice
 	signoff extract signoff/nattankvco_core.toml core -D core_extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(PYTHON) scripts/gate_resistance.py build/extracted/core_merged.spice build/extracted/core_annotated.spice \
+	  --layout build/layout --technology $(MAGIC_TECH) --kit $(KIT_MODELS) > build/extracted/gate_resistance.log \
+	  || { cat build/extracted/gate_resistance.log; exit 1; }
+	@grep "largest" build/extracted/gate_resistance.log
 
 # picture of the drawn core
 layout-png: layout

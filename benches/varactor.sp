@@ -22,6 +22,9 @@ xbias    ibias pd vbp vboost vbn vvar wake vdd vss bias
 * Tank
 * ------------------------------------------------------------------------------
 
+* The drawn core is simulated, so the gate and channel resistance of its
+* extraction count. The tank nodes and the tap sit on sources at vss, so the
+* pair is off and the tail's current flows into the tap's source.
 * Every tank pin sits on a source, and tankp carries the drive. The branch's
 * coupling capacitor alone joins tankp to the gate, so the change in tankp
 * current between two vctrl points, over the change in gate voltage, gives
@@ -34,7 +37,8 @@ vctl     vctrl    vss    {tune}
 vb0      b0       vss    {bit * vdd}
 vb1      b1       vss    0
 vb2      b2       vss    0
-xtank    tankp tankn gatep gaten vctrl vvar wake b0 b1 b2 vdd vss tank
+vtap     tap      vss    0
+xcore    tankp tankn tap vbp vboost wake vctrl vvar b0 b1 b2 vdd vss core
 
 .control
 set num_threads=1
@@ -60,7 +64,7 @@ foreach tune 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
   ac lin 1 2.44e9 2.44e9
   set index = $&index
   let admittance = -i(vtankp)
-  let gate = v(gatep)
+  let gate = v(xcore.gatep)
   let tankre[$index] = real(admittance)
   let tankim[$index] = imag(admittance)
   let gatere[$index] = real(gate)
@@ -77,22 +81,31 @@ let curve = imag(branch) / omega * 1e15
 let curveq = imag(branch) / real(branch)
 let couplingff = imag(coupling) / omega * 1e15
 
+* the varactors alone, behind the coupling, with their gate and channel loss
+let varactor = branch / gate
+let varq = imag(varactor) / real(varactor)
+
 let index = 0
 foreach tune 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
   set index = $&index
   let cap = curve[$index]
   let quality = curveq[$index]
-  echo "cv $tune $&cap $&quality"
+  let own = varq[$index]
+  echo "cv $tune $&cap $&quality $&own"
   let index = index + 1
 end
 
 let cmin = vecmin(curve)
 let cmax = vecmax(curve)
 let qmin = vecmin(curveq)
+let varqmin = vecmin(varq)
+let varqtop = varq[12]
 echo "coupling_ff = $&couplingff"
 echo "varactor_cmin_ff = $&cmin"
 echo "varactor_cmax_ff = $&cmax"
 echo "varactor_q_min = $&qmin"
+echo "varactor_own_q_min = $&varqmin"
+echo "varactor_own_q_top = $&varqtop"
 
 * ------------------------------------------------------------------------------
 * Bank bit 0
@@ -110,7 +123,7 @@ foreach bit 0 1
   reset
   ac lin 1 2.44e9 2.44e9
   let admittance = -i(vtankp)
-  let plate = v(xtank.plate0p)
+  let plate = v(xcore.xtank.plate0p)
   let tankre[$bit] = real(admittance)
   let tankim[$bit] = imag(admittance)
   let platere[$bit] = real(plate)

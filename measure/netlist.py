@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -138,6 +138,46 @@ def resistor_ends(devices):
     return ends
 
 
+# Resistors that the extraction step puts in series with a MOS's gate or a
+# varactor's joined source and drain, named after their device, with the
+# device's terminal on an inner net of the same name.
+ANNOTATION = re.compile(r"r(gate|channel)_(\S+)$")
+
+
+def _leaf(name):
+    return name.rsplit(".", 1)[-1]
+
+
+def resolve_annotation(devices):
+    """Devices with MOS terminals moved from the extraction's inner nets to
+    the outer ones, and the MOS that owns each series resistor, by name.
+
+    An annotated resistor must join its own inner net, which one MOS alone
+    touches, to an outer net.
+    """
+    aliases, owned = {}, {}
+    for device in devices:
+        match = ANNOTATION.match(_leaf(device.name)) if device.kind == "resistor" else None
+        if not match:
+            continue
+        inner = [net for net in device.nets if _leaf(net) == f"{match.group(2)}_{match.group(1)}"]
+        if len(inner) != 1:
+            raise NetlistError(f"resistor {device.name} does not reach its own inner net")
+        aliases[inner[0]] = next(net for net in device.nets if net != inner[0])
+        owned[device.name] = inner[0]
+    owners = {}
+    for name, inner in owned.items():
+        holders = [device for device in devices
+                   if device.kind in ("nfet", "pfet") and inner in device.nets]
+        if len(holders) != 1:
+            raise NetlistError(f"resistor {name} has {len(holders)} MOS devices on {inner}")
+        owners[name] = holders[0].name
+    resolved = [replace(device, nets=tuple(aliases.get(net, net) for net in device.nets))
+                if device.kind in ("nfet", "pfet") else device
+                for device in devices]
+    return resolved, owners
+
+
 def core_roles(devices, ports):
     """Group name of each noisy core device, from its model and nets.
 
@@ -148,9 +188,13 @@ def core_roles(devices, ports):
     bank: MOS with its gate on a band bit.
     tail: pfet with its channel on the tap, and every resistor or MOS that
     touches its gate. dummy: MOS with drain, gate and source on one net.
-    Resistors count with the nets at the ends of their chain. A core device
-    that fits no role, or two, raises, and so does a role that no device has.
+    Resistors count with the nets at the ends of their chain. A resistor of
+    the extraction's gate or channel annotation takes its device's role. A
+    core device that fits no role, or two, raises, and so does a role that no
+    device has.
     """
+    devices, owners = resolve_annotation(devices)
+    devices = [device for device in devices if device.name not in owners]
     tank = {ports.tankp, ports.tankn}
     mos = [device for device in devices if device.kind in ("nfet", "pfet")]
     varactors = [device for device in mos
@@ -192,6 +236,9 @@ def core_roles(devices, ports):
                                f"{' '.join(device.nets)}) has {found}")
         roles[device.name] = hits[0]
 
+    for name, owner in owners.items():
+        roles[name] = roles[owner]
+
     for role in ("pair", "varactor", "varactor_bias", "bank", "tail"):
         if role not in roles.values():
             raise NetlistError(f"no core device has the role {role}")
@@ -200,6 +247,7 @@ def core_roles(devices, ports):
 
 def gate_beside(devices, ports, node):
     """The varactor gate net joined to a tank node by the largest capacitance."""
+    devices, _ = resolve_annotation(devices)
     gates = {device.nets[1] for device in devices
              if device.kind == "pfet" and device.nets[0] == device.nets[2] == ports.vctrl}
     coupling = {}

@@ -2,11 +2,12 @@
 # test_netlist.py   core devices grouped by model and nets
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from measure.netlist import CorePorts, NetlistError, core_roles, gate_beside, read_listing
+from measure.netlist import CorePorts, Device, NetlistError, core_roles, gate_beside, read_listing
 
 CASES = Path(__file__).parent / "cases"
 PORTS = CorePorts(tankp="xvco.xdut.tankp", tankn="xvco.xdut.tankn", tap="xvco.xdut.tap",
@@ -134,3 +135,58 @@ def test_listing_without_mos_fails(text):
 def test_unknown_mos_model_fails():
     with pytest.raises(NetlistError, match="neither"):
         read_listing("  12 : m.x1.mweird a b c d weird_model\n")
+
+
+# ------------------------------------------------------------------------------
+# Gate and channel resistors of the extraction
+# ------------------------------------------------------------------------------
+
+def annotated():
+    """The core with the left pair device's gate and the left varactor's gate
+    and channel behind their series resistors, as the extraction names them."""
+    found = core()
+    result = []
+    for device in found:
+        if device.name == "m.xvco.xdut.xcore.xpair.xleft.msky130_fd_pr__nfet_01v8":
+            inner = "xvco.xdut.xcore.x11_gate"
+            result.append(replace(device, nets=(device.nets[0], inner) + device.nets[2:]))
+            result.append(Device("r.xvco.xdut.xcore.rgate_x11", "resistor", (device.nets[1], inner)))
+        elif device.name == "m.xvco.xdut.xcore.xtank.xvarp.msky130_fd_pr__pfet_01v8":
+            gate, channel = "xvco.xdut.xcore.x8_gate", "xvco.xdut.xcore.x8_channel"
+            result.append(replace(device, nets=(channel, gate, channel, device.nets[3])))
+            result.append(Device("r.xvco.xdut.xcore.rgate_x8", "resistor", (device.nets[1], gate)))
+            result.append(Device("r.xvco.xdut.xcore.rchannel_x8", "resistor", (device.nets[0], channel)))
+        else:
+            result.append(device)
+    return result
+
+
+def test_series_resistors_take_their_device_role():
+    roles = core_roles(annotated(), PORTS)
+    assert roles["r.xvco.xdut.xcore.rgate_x11"] == "pair"
+    assert roles["r.xvco.xdut.xcore.rgate_x8"] == "varactor"
+    assert roles["r.xvco.xdut.xcore.rchannel_x8"] == "varactor"
+    assert roles["m.xvco.xdut.xcore.xpair.xleft.msky130_fd_pr__nfet_01v8"] == "pair"
+    assert roles["m.xvco.xdut.xcore.xtank.xvarp.msky130_fd_pr__pfet_01v8"] == "varactor"
+    # everything else keeps its role
+    plain = core_roles(core(), PORTS)
+    assert {name: role for name, role in roles.items() if name in plain} == plain
+
+
+def test_gate_beside_sees_through_series_resistors():
+    assert gate_beside(annotated(), PORTS, PORTS.tankp) == "xvco.xdut.xcore.xtank.gatep"
+
+
+def test_series_resistor_without_its_inner_net_fails():
+    devices = annotated() + [Device("r.xvco.xdut.xcore.rgate_x99", "resistor",
+                                    ("xvco.xdut.tankp", "xvco.xdut.tankn"))]
+    with pytest.raises(NetlistError, match="inner net"):
+        core_roles(devices, PORTS)
+
+
+def test_series_resistor_on_two_devices_fails():
+    devices = annotated()
+    devices.append(Device("m.xvco.xdut.xcore.x12.msky130_fd_pr__nfet_01v8", "nfet",
+                          ("xvco.xdut.tankp", "xvco.xdut.xcore.x11_gate", "0", "0")))
+    with pytest.raises(NetlistError, match="2 MOS"):
+        core_roles(devices, PORTS)
