@@ -32,6 +32,15 @@ xvco    supply pdsource harness
 inoise xvco.xdut.tankp xvco.xdut.tankn dc 0 trrandom(2 5p 0 {noiserms})
 iprobe xvco.xdut.tankp xvco.xdut.tankn dc 0 ac 1
 
+* ------------------------------------------------------------------------------
+* Coil alone
+* ------------------------------------------------------------------------------
+
+* A copy of the coil with its tap on ground gives its own differential loss,
+* which its tap leaves as it is by symmetry.
+xcoilalone coilp coiln 0 0 coil
+icoil coiln coilp dc 0 ac 1
+
 * The varactor gates sit behind 2 MOhm. The settled run starts them where
 * their cycle mean equals vvar, and the start-up run at their power-down level.
 .ic v(xvco.xdut.xcore.gatep)={gateleft}
@@ -58,6 +67,14 @@ let vvar = v(xvco.xdut.vvar)
 let volts = v(supply)
 set vvar = $&vvar
 set volts = $&volts
+destroy all
+
+* coil conductance over every band and corner, read at the settled frequency
+ac lin 401 1.5e9 3.5e9
+let coil_g = real(1 / (v(coilp) - v(coiln)))
+set wr_singlescale
+set wr_vecnames
+wrdata coil.dat coil_g
 destroy all
 
 * Two trials, each mean taken over whole cycles after the growth: the first
@@ -102,13 +119,13 @@ alterparam gateright = $startright
 reset
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.outp) v(xvco.outn)
 +    i(vsupply) v(xvco.xdut.xcore.gatep) v(xvco.xdut.xcore.gaten)
++    l.xvco.xdut.xcoil.ls2#branch
 tran 2p 240n
 let settled = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
 let outp = v(xvco.outp)
 let outn = v(xvco.outn)
-set wr_singlescale
-set wr_vecnames
-wrdata settled.dat settled outp outn
+let tail = l.xvco.xdut.xcoil.ls2#branch
+wrdata settled.dat settled outp outn tail
 
 * gate check and supply power over the last 100 ns, in whole cycles
 meas tran first when settled=0 rise=1 td=140n

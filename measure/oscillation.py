@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from measure import wake
+from measure.margin import MarginError, value_at
 from measure.startup import StartupError, t90
 from measure.wake import WakeError
 from measure.waveform import WaveformError, crossings, cycle_peaks, read_columns
@@ -97,29 +98,85 @@ def imbalance(time, outp, outn, start=None, stop=None):
 
 
 # ------------------------------------------------------------------------------
+# Tank loss
+# ------------------------------------------------------------------------------
+
+def mean_current(time, current, vdiff, start=None, stop=None):
+    """Time average of a current over the whole cycles of vdiff in the window."""
+    keep = _span(time, start, stop)
+    time = np.asarray(time, dtype=float)[keep]
+    current = np.asarray(current, dtype=float)[keep]
+    edges = crossings(time, np.asarray(vdiff, dtype=float)[keep], 0.0, "rising")
+    if edges.size < MIN_CYCLES + 1:
+        raise WaveformError(f"only {max(edges.size - 1, 0)} whole cycles for the mean current")
+
+    first, last = edges[0], edges[-1]
+    inside = (time > first) & (time < last)
+    grid = np.concatenate([[first], time[inside], [last]])
+    return float(np.trapezoid(np.interp(grid, time, current), grid) / (last - first))
+
+
+def tank_resistance(amplitude, tail_current):
+    """Effective differential parallel resistance of a running tank.
+
+    The pair switches the tail current fully, so the fundamental of the
+    differential current is (2 / pi) of it and the tank's peak amplitude is
+    that times the resistance.
+    """
+    if not amplitude > 0:
+        raise WaveformError(f"amplitude {amplitude} V is not positive")
+    if not abs(tail_current) > 0:
+        raise WaveformError("no tail current")
+    return amplitude / (2 / np.pi * abs(tail_current))
+
+
+def coil_resistance(frequency, conductance, at):
+    """The coil's own differential parallel resistance at a frequency."""
+    try:
+        value = value_at(frequency, conductance, at)
+    except MarginError as error:
+        raise WaveformError(f"coil sweep: {error}") from None
+    if not value > 0:
+        raise WaveformError(f"coil conductance {value} S at {at / 1e6:.3f} MHz is not positive")
+    return 1 / value
+
+
+# ------------------------------------------------------------------------------
 # Bench summary
 # ------------------------------------------------------------------------------
 
 def summarize(directory, enable, window=100e-9):
-    """Figures of DIR/settled.dat and DIR/startup.dat as (lines, failures).
+    """Figures of the osc bench's files in DIR as (lines, failures).
 
-    Frequency, amplitude and symmetry come from the last window of the settled
-    run. The start-up run gives t90 and its distance from the settled run, and
-    each figure that it cannot give is left out with its reason in failures.
+    Frequency, amplitude, symmetry and the tank's loss come from the last
+    window of the settled run, and the coil's own loss from coil.dat at that
+    frequency. The start-up run gives t90 and its distance from the settled
+    run, and each figure that it cannot give is left out with its reason in
+    failures.
     """
-    settled_time, settled, outp, outn = read_columns(
-        os.path.join(directory, "settled.dat"), ["time", "settled", "outp", "outn"])
+    settled_time, settled, outp, outn, tail = read_columns(
+        os.path.join(directory, "settled.dat"), ["time", "settled", "outp", "outn", "tail"])
+    coil_frequency, coil_conductance = read_columns(
+        os.path.join(directory, "coil.dat"), ["frequency", "coil_g"])
     time, startup, wake_line, supply = read_columns(
         os.path.join(directory, "startup.dat"), ["time", "startup", "wake", "supply"])
     start = settled_time[-1] - window
 
     settled_frequency = frequency(settled_time, settled, start)
     settled_amplitude = amplitude(settled_time, settled, start)
+    tail_current = mean_current(settled_time, tail, settled, start)
+    tank_rp = tank_resistance(settled_amplitude, tail_current)
+    coil_rp = coil_resistance(coil_frequency, coil_conductance, settled_frequency)
     lines = [
         f"freq_mhz = {settled_frequency / 1e6:.3f}",
         f"vpk_v = {settled_amplitude:.4f}",
         f"duty_error_pct = {duty_error(settled_time, outp, outn, start):.3f}",
         f"imbalance_pct = {imbalance(settled_time, outp, outn, start):.3f}",
+        f"note: tank_rp_ohm is the amplitude over 2 / pi of the mean tail current, "
+        f"{abs(tail_current) * 1e3:.4f} mA",
+        f"tank_rp_ohm = {tank_rp:.1f}",
+        f"coil_rp_ohm = {coil_rp:.1f}",
+        f"coil_share_pct = {100 * tank_rp / coil_rp:.1f}",
     ]
     failures = []
     checks = [

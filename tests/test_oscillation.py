@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.oscillation import amplitude, duty_error, frequency, imbalance
+from measure.oscillation import (amplitude, coil_resistance, duty_error, frequency, imbalance,
+                                 mean_current, tank_resistance)
 from measure.waveform import WaveformError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -18,6 +19,8 @@ FREQ   = 2.4417e9
 STEP   = 8e-12
 END    = 700e-9
 ENABLE = 20e-9
+TAIL   = 2.0e-3     # A
+COIL   = 1.0e-3     # S at FREQ
 
 
 def sine(end=40e-9, freq=FREQ, peak=0.9, offset=0.0):
@@ -90,23 +93,68 @@ def test_too_few_cycles_fail():
         frequency(time, voltage)
     with pytest.raises(WaveformError):
         amplitude(time, voltage)
+    with pytest.raises(WaveformError):
+        mean_current(time, np.full_like(time, TAIL), voltage)
+
+
+# ------------------------------------------------------------------------------
+# Tank loss
+# ------------------------------------------------------------------------------
+
+def tail_current(time):
+    """The tail branch as ngspice signs it, with a ripple at twice the carrier."""
+    return -TAIL * (1 + 0.15 * np.sin(4 * math.pi * FREQ * time + 0.3))
+
+
+def test_mean_current_over_whole_cycles():
+    time, voltage = sine(end=40e-9)
+    assert mean_current(time, tail_current(time), voltage) == pytest.approx(-TAIL, rel=1e-5)
+    assert mean_current(time, tail_current(time), voltage, stop=2.1e-9) == pytest.approx(
+        -TAIL, rel=1e-4)
+
+
+def test_tank_resistance_of_a_switched_tail():
+    # 1.1 V from a 2 mA tail: 1.1 / (2 / pi * 2 mA)
+    assert tank_resistance(1.1, -TAIL) == pytest.approx(863.94, abs=0.01)
+    assert tank_resistance(1.1, TAIL) == pytest.approx(863.94, abs=0.01)
+    with pytest.raises(WaveformError):
+        tank_resistance(1.1, 0.0)
+    with pytest.raises(WaveformError):
+        tank_resistance(0.0, TAIL)
+
+
+def test_coil_resistance_at_the_frequency():
+    sweep = np.linspace(2e9, 3e9, 11)
+    conductance = 1e-3 * sweep / 2e9
+    assert coil_resistance(sweep, conductance, 2.45e9) == pytest.approx(2e9 / 2.45e9 * 1e3)
+    with pytest.raises(WaveformError, match="outside"):
+        coil_resistance(sweep, conductance, 1.9e9)
+    with pytest.raises(WaveformError, match="not positive"):
+        coil_resistance(sweep, -conductance, 2.45e9)
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def write_bench(directory, start_middle=80e-9, settled_columns=("time", "settled", "outp", "outn"),
+def write_bench(directory, start_middle=80e-9,
+                settled_columns=("time", "settled", "outp", "outn", "tail"),
                 startup_columns=("time", "startup", "wake", "supply"), startup_scale=1.0,
-                startup_frequency=FREQ):
-    """The two files of the osc bench: a settled run of 260 ns and a start-up run."""
+                startup_frequency=FREQ, coil_sweep=(1.5e9, 3.5e9), tail_scale=1.0):
+    """The files of the osc bench: a settled run of 260 ns, the coil's sweep
+    and a start-up run."""
     time = np.arange(0, 260e-9, STEP)
     outp, outn = buffer(time, duty=0.52, swing_p=0.42, swing_n=0.40)
     table = {"time": time, "settled": 1.1 * np.sin(2 * math.pi * FREQ * time),
-             "outp": outp, "outn": outn}
+             "outp": outp, "outn": outn, "tail": tail_scale * tail_current(time)}
     data = np.column_stack([table[name] for name in settled_columns])
     np.savetxt(directory / "settled.dat", data, fmt="%.8e", header=" ".join(settled_columns),
                comments=" ")
+
+    # the coil's conductance rises as f squared, so a wrong frequency shows
+    sweep = np.linspace(*coil_sweep, 401)
+    data = np.column_stack([sweep, COIL * (sweep / FREQ) ** 2])
+    np.savetxt(directory / "coil.dat", data, fmt="%.8e", header="frequency coil_g", comments=" ")
 
     time = np.arange(0, END, STEP)
     carrier = np.sin(2 * math.pi * startup_frequency * time)
@@ -144,6 +192,9 @@ def test_cli_prints_every_figure(tmp_path):
     assert values["wake_error_pct"] == pytest.approx(0.247, abs=0.01)
     assert values["wake_freq_error_pct"] < 0.002
     assert values["wake_pulse_ns"] == pytest.approx(65, abs=0.1)
+    assert values["tank_rp_ohm"] == pytest.approx(863.9, abs=1.5)
+    assert values["coil_rp_ohm"] == pytest.approx(1 / COIL, abs=0.15)
+    assert values["coil_share_pct"] == pytest.approx(86.39, abs=0.15)
 
 
 @pytest.mark.parametrize("scale", [0.95, 1.05])
@@ -213,3 +264,43 @@ def test_cli_garbled_startup_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     result = run(tmp_path, "--enable-ns", "20")
     assert result.returncode != 0
+
+
+def test_cli_missing_coil_file_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "coil.dat").unlink()
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "coil.dat" in result.stderr
+
+
+def test_cli_missing_tail_column_fails(tmp_path):
+    write_bench(tmp_path, settled_columns=("time", "settled", "outp", "outn"))
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "tail" in result.stderr
+
+
+def test_cli_no_tail_current_fails(tmp_path):
+    write_bench(tmp_path, tail_scale=0.0)
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "tail current" in result.stderr
+
+
+def test_cli_coil_sweep_off_the_frequency_fails(tmp_path):
+    write_bench(tmp_path, coil_sweep=(2.5e9, 3.5e9))
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "outside" in result.stderr
+
+
+def test_cli_garbled_coil_fails(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / "coil.dat"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    result = run(tmp_path, "--enable-ns", "20")
+    assert result.returncode != 0
+    assert "coil.dat" in result.stderr
