@@ -56,13 +56,14 @@ def read_listing(text):
 
     Each circuit line reads 'NUMBER : NAME NODES ...'. MOS devices, resistors
     and capacitors are kept; other elements and dot lines are passed over.
+    Line 1 is the deck's title, whatever letter it starts with.
     """
     devices = []
     for line in text.splitlines():
-        match = re.match(r"\s*\d+\s*:\s*(\S.*)$", line)
-        if not match:
+        match = re.match(r"\s*(\d+)\s*:\s*(\S.*)$", line)
+        if not match or int(match.group(1)) == 1:
             continue
-        fields = match.group(1).split()
+        fields = match.group(2).split()
         name = fields[0].lower()
         kind = name[0]
         if kind == "m":

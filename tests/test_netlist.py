@@ -190,3 +190,8 @@ def test_series_resistor_on_two_devices_fails():
                           ("xvco.xdut.tankp", "xvco.xdut.xcore.x11_gate", "0", "0")))
     with pytest.raises(NetlistError, match="2 MOS"):
         core_roles(devices, PORTS)
+
+
+def test_title_is_no_device():
+    text = listing().replace("1 : pnoise bench: flattened listing", "1 : margin bench: listing")
+    assert [device.name for device in read_listing(text)] == [device.name for device in devices()]
