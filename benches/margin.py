@@ -136,7 +136,8 @@ def pair_devices(listing):
     devices = netlist.read_listing(listing)
     core = [device for device in devices if CORE in device.name]
     roles = netlist.core_roles(core, PORTS)
-    return sorted(name for name, role in roles.items() if role == "pair")
+    return sorted(device.name for device in core
+                  if device.kind == "nfet" and roles.get(device.name) == "pair")
 
 
 def operating_points(output, count):
