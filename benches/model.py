@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import pnoise as pnoise_bench
+from kicked import CYCLES, GATE_RETRY_MV, KICK, KICK_SOURCE, STARTS, measured_run, reruns
 from measure import modelfit, netlist, noise
 from measure.modelfit import ModelFitError
 from measure.waveform import WaveformError, read_columns
@@ -35,24 +36,12 @@ FIT = range(0, 10)
 HELD = range(10, 14)
 SETTLED_INDEX = 14
 
-# The kick leaves the tank near its settled amplitude after a few cycles, so
-# a point needs no growth from noise. Its crossings are counted from TD on.
-KICK    = 10e-3      # A, for 0.15 ns
-TD      = 5e-9       # s
-CYCLES  = 30
-STOP    = 20.5e-9    # s, 30 cycles from TD down to 1.95 GHz
-RETRIES = 3
-GATE_RETRY_MV = 6.0
+# Each point is taken at its measured mean vctrl, so vctrl needs a rerun
+# only where it misses by more than this.
 TUNE_RETRY_MV = 15.0
 
 # shifts of the first point, as seen at band 4 and 0.9 V at tt
 FIRST_GUESS = {"shiftleft": "-0.06", "shiftright": "-0.06", "shifttune": "-0.09"}
-
-# vctrl relaxes through the loop filter over about the whole window, so its
-# mean moves by only 0.3 to 0.7 of a change in its start. Each point is taken
-# at its measured mean vctrl, and a rerun divides its correction by that gain.
-TUNE_GAIN = 0.5
-GAIN_RANGE = (0.2, 1.2)
 
 # frequency pushing at the settled point: a DC step into the tap, about 7 %
 # of the tail current, gives the tap's DC ISF for the tail chain's noise
@@ -114,25 +103,6 @@ def prediction(index):
     return lambda name: (f"{1 - weight:.6f} * {name}[{5 + lower}] + {weight:.6f} * {name}[{5 + upper}]")
 
 
-def measured_run():
-    """One kicked transient from the current start values, with the cycle
-    window and the mean gates and vctrl over it."""
-    return f"""alterparam gateleft = $startleft
-alterparam gateright = $startright
-alterparam tunestart = $starttune
-reset
-tran 2p {STOP * 1e9:g}n
-let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
-meas tran first when tank=0 rise=1 td={TD * 1e9:g}n
-meas tran last when tank=0 rise={CYCLES + 1} td={TD * 1e9:g}n
-set first = $&first
-set last = $&last
-meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
-meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
-meas tran meantune avg v(xvco.vctrl) from=$first to=$last
-"""
-
-
 def run_block(index, level):
     return measured_run() + f"""let shiftleft[{index}] = meanleft - $startleft
 let shiftright[{index}] = meanright - $startright
@@ -162,28 +132,8 @@ def point_block(index):
               "set starttune = $&starttune",
               run_block(index, level)]
 
-    # Reruns where the prediction missed: the gates from their measured shift,
-    # vctrl by a secant through the last two runs once there are two.
-    for retry in range(RETRIES):
-        lines += ["if miss > 1", "let gain = " + f"{TUNE_GAIN:g}"]
-        if retry > 0:
-            lines += ["let delta = $starttune - $laststart",
-                      "if abs(delta) > 1e-3",
-                      "let gain = (meantune - $lastmean) / delta",
-                      "end",
-                      f"let gain = max(min(gain, {GAIN_RANGE[1]:g}), {GAIN_RANGE[0]:g})"]
-        lines += ["set laststart = $starttune",
-                  "let lastmean = meantune",
-                  "set lastmean = $&lastmean",
-                  f"let startleft = $vvar - shiftleft[{index}]",
-                  f"let startright = $vvar - shiftright[{index}]",
-                  "let starttune = $starttune - tuneoffset / 1000 / gain",
-                  "set startleft = $&startleft",
-                  "set startright = $&startright",
-                  "set starttune = $&starttune",
-                  "destroy all",
-                  run_block(index, level),
-                  "end"]
+    # reruns where the prediction missed
+    lines += reruns(index, run_block(index, level))
 
     lines += [f"let frequency = {CYCLES} / (last - first)",
               "meas tran high max tank from=$first to=$last",
@@ -226,17 +176,12 @@ vpd     pdsource 0 pwl(0 {{pdhigh}} {(ENABLE - 50e-12) * 1e9:g}n {{pdhigh}} {(EN
 xvco    supply pdsource harness
 {NOISE_SOURCES}
 * differential kick of the fit and held-out points
-ikick   xvco.xdut.tankn xvco.xdut.tankp pwl(0 0 0.1n 0 0.15n {{kick}} 0.25n {{kick}} 0.3n 0)
+{KICK_SOURCE}
 
 * seeded tank noise of the start-up run, sized from .noise as in the osc bench
 inoise  xvco.xdut.tankp xvco.xdut.tankn dc 0 trrandom(2 5p 0 {{noiserms}})
 
-* The varactor gates sit behind megohms and vctrl behind the loop filter's
-* 10 kOhm, and the oscillation shifts all three. Each starts where its cycle
-* mean lands on its target, predicted from the points already run.
-.ic v(xvco.xdut.xcore.gatep)={{gateleft}}
-.ic v(xvco.xdut.xcore.gaten)={{gateright}}
-.ic v(xvco.vctrl)={{tunestart}}
+{STARTS}
 
 .control
 set num_threads=1
