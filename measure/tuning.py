@@ -15,6 +15,8 @@ CHANNEL_LOW  = 2400.0                       # MHz
 CHANNEL_HIGH = 2483.5                       # MHz
 CHANNEL      = 0.5 * (CHANNEL_LOW + CHANNEL_HIGH)
 MAX_OFFSET   = 10.0                         # mV, varactor gate against vvar
+MAX_TUNE     = 1.0                          # mV, vctrl against its source
+MAX_DRIFT    = 1.0                          # %, amplitude over the window
 
 
 class TuningError(ValueError):
@@ -29,47 +31,103 @@ class Point:
     vpk_v: float
     swing_mvpp: float
     gate_offset_mv: float
+    tune_offset_mv: float
     vgs_peak_v: float
+    drift_pct: float
+    runs: int
 
 
 # ------------------------------------------------------------------------------
 # Log parsing
 # ------------------------------------------------------------------------------
 
-def _parse(line, number):
+def parse_point(line, number):
     fields = line.split()
-    if fields[0] != "point" or len(fields) != 8:
+    if fields[0] != "point" or len(fields) != 11:
         raise TuningError(f"line {number}: garbled point line: {line.strip()}")
     try:
         band = int(fields[1])
-        values = [float(field) for field in fields[2:]]
-    except ValueError:
+        values = [float(field) for field in fields[2:-1]]
+        runs = int(float(fields[-1]))
+    except (ValueError, OverflowError):
         raise TuningError(f"line {number}: garbled point line: {line.strip()}") from None
     if not all(math.isfinite(value) for value in values):
         raise TuningError(f"line {number}: value that is not finite: {line.strip()}")
     if band not in BANDS:
         raise TuningError(f"line {number}: band {band} outside 0 to 7")
+    if runs < 1 or runs != float(fields[-1]):
+        raise TuningError(f"line {number}: run count {fields[-1]} is not a whole number of runs")
 
     nearest = min(VCTRL, key=lambda level: abs(level - values[0]))
     if abs(nearest - values[0]) > 1e-3:
         raise TuningError(f"line {number}: vctrl {values[0]} is not a tuning point")
-    return Point(band, nearest, *values[1:])
+    return Point(band, nearest, *values[1:], runs)
+
+
+def check_settled(point):
+    """Raises at a point whose varactor gate is more than 10 mV off vvar,
+    whose vctrl is more than 1 mV off its source or whose amplitude moves by
+    more than 1 % over the window, because it has not settled and its
+    figures mean little."""
+    where = f"band {point.band} vctrl {point.vctrl}"
+    if abs(point.gate_offset_mv) > MAX_OFFSET:
+        raise TuningError(
+            f"{where}: varactor gate offset {point.gate_offset_mv:.1f} mV exceeds "
+            f"{MAX_OFFSET:.0f} mV, point not settled")
+    if abs(point.tune_offset_mv) > MAX_TUNE:
+        raise TuningError(
+            f"{where}: vctrl offset {point.tune_offset_mv:.2f} mV exceeds "
+            f"{MAX_TUNE:.0f} mV, point not settled")
+    if abs(point.drift_pct) > MAX_DRIFT:
+        raise TuningError(
+            f"{where}: amplitude moves {point.drift_pct:+.1f} % over the window, against "
+            f"at most {MAX_DRIFT:.0f} %, so the oscillation has not settled or dies out")
+
+
+class Watch:
+    """Follows a bench log line by line, and raises at the first ngspice
+    error, named by the point that it came in, or at the first point that
+    has not settled. A failed measure keeps its old value, so any error
+    voids the run."""
+
+    def __init__(self):
+        self.where = "before the first point"
+        self.number = 0
+
+    def line(self, line):
+        self.number += 1
+        words = line.split()
+        if words[:1] == ["begin"] and len(words) == 3:
+            self.where = f"band {words[1]} vctrl {words[2]}"
+            return None
+        lowered = line.strip().lower()
+        if (lowered.startswith(("error", "doanalyses")) or "timestep too small" in lowered
+                or (lowered.startswith("meas") and "failed" in lowered)):
+            hint = ", too few tank crossings, so no oscillation" if "when" in lowered else ""
+            raise TuningError(f"ngspice failed at {self.where}: {line.strip()}{hint}")
+        if line.lstrip().startswith("point"):
+            point = parse_point(line, self.number)
+            check_settled(point)
+            return point
+        return None
 
 
 def read_points(text):
     """The 40 tuning points of a bench log, sorted by band and vctrl.
 
-    Every line that starts with 'point' must parse, and each of the 8 bands
-    by 5 vctrl values must appear exactly once.
+    The log must hold no ngspice error and no unsettled point. Every line
+    that starts with 'point' must parse, and each of the 8 bands by 5 vctrl
+    values must appear exactly once.
     """
+    watch = Watch()
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.lstrip().startswith("point"):
+    for line in text.splitlines():
+        point = watch.line(line)
+        if point is None:
             continue
-        point = _parse(line, number)
         key = (point.band, point.vctrl)
         if key in found:
-            raise TuningError(f"line {number}: band {key[0]} vctrl {key[1]} given twice")
+            raise TuningError(f"line {watch.number}: band {key[0]} vctrl {key[1]} given twice")
         found[key] = point
 
     missing = [(band, level) for band in BANDS for level in VCTRL if (band, level) not in found]
@@ -120,14 +178,10 @@ def summarize(points):
     """Coverage, spans and steps, band edges, worst amplitude and swing,
     varactor stress, Kvco and folds.
 
-    Raises if a varactor gate is more than 10 mV off vvar at any point,
-    because that point has not settled and its frequency means little.
+    Raises at a point that has not settled.
     """
     for point in points:
-        if abs(point.gate_offset_mv) > MAX_OFFSET:
-            raise TuningError(
-                f"band {point.band} vctrl {point.vctrl}: varactor gate offset "
-                f"{point.gate_offset_mv:.1f} mV exceeds {MAX_OFFSET:.0f} mV, point not settled")
+        check_settled(point)
 
     bands = {}
     for band in BANDS:
@@ -152,6 +206,9 @@ def summarize(points):
         "band0_top_mhz": _at(points, 0, VCTRL[0]),
         "band7_bottom_mhz": _at(points, 7, VCTRL[-1]),
         "band4_mid_mhz": _at(points, 4, VCTRL[2]),
+        "gate_offset_max_mv": max(abs(point.gate_offset_mv) for point in points),
+        "vctrl_offset_max_mv": max(abs(point.tune_offset_mv) for point in points),
+        "point_reruns": sum(point.runs - 1 for point in points),
     }
 
 
@@ -182,6 +239,9 @@ def main(argv=None):
     print(f"band0_top_mhz = {summary['band0_top_mhz']:.2f}")
     print(f"band7_bottom_mhz = {summary['band7_bottom_mhz']:.2f}")
     print(f"band4_mid_mhz = {summary['band4_mid_mhz']:.2f}")
+    print(f"gate_offset_max_mv = {summary['gate_offset_max_mv']:.2f}")
+    print(f"vctrl_offset_max_mv = {summary['vctrl_offset_max_mv']:.3f}")
+    print(f"point_reruns = {summary['point_reruns']}")
     for band, count in summary["folds"].items():
         if count:
             print(f"band {band} folds {count} times over vctrl")

@@ -12,11 +12,16 @@ from measure.tuning import TuningError, read_points, summarize
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "tune_typical.log"
-SCHEMATIC = ROOT / "tests" / "cases" / "tune_tt_schematic.log"
+EXTRACTED = ROOT / "tests" / "cases" / "tune_tt_extracted.log"
 
 
 def typical():
     return CASE.read_text()
+
+
+def point(band, vctrl, freq, vpk=0.95, swing=440.0, gate=0.0, tune=0.0, vgs=1.50, drift=0.0,
+          runs=1):
+    return f"point {band} {vctrl} {freq:.2f} {vpk} {swing} {gate} {tune} {vgs} {drift} {runs}"
 
 
 def replace(text, prefix, line):
@@ -61,34 +66,38 @@ def test_least_span_either_band(narrow, wide):
              for line in text.splitlines() if line.startswith("point ")}
     for band, cut in ((narrow, 30.0), (wide, 20.0)):
         top = float(lines[f"{band} 1.5"]) - cut
-        text = replace(text, f"point {band} 1.5", f"point {band} 1.5 {top:.2f} 0.90 440.0 0.0 1.50")
+        text = replace(text, f"point {band} 1.5", point(band, 1.5, top, vpk=0.90))
     assert summarize(read_points(text))["span_min_mhz"] == pytest.approx(120.0)
 
 
 @pytest.mark.parametrize("raise_band1, lower_band6, largest", [(15, 12, 60.0), (10, 20, 65.0)])
 def test_largest_step_either_pair(raise_band1, lower_band6, largest):
-    text = replace(typical(), "point 1 0.9", f"point 1 0.9 {2630 + raise_band1:.2f} 0.92 437.0 0.0 1.28")
-    text = replace(text, "point 6 1.2", f"point 6 1.2 {2442.5 - lower_band6:.2f} 0.95 454.0 0.0 1.58")
+    text = replace(typical(), "point 1 0.9", point(1, 0.9, 2630 + raise_band1, vpk=0.92))
+    text = replace(text, "point 6 1.2", point(6, 1.2, 2442.5 - lower_band6))
     assert summarize(read_points(text))["step_max_mhz"] == pytest.approx(largest)
 
 
 def test_step_counts_a_band_that_crosses_its_neighbour():
     # band 7 at 0.3 V put 70 MHz above band 6 is a step of 70 MHz, not -70
-    text = replace(typical(), "point 7 0.3", "point 7 0.3 2400.00 1.02 451.0 0.0 0.68")
+    text = replace(typical(), "point 7 0.3", point(7, 0.3, 2400.0, vpk=1.02))
     assert summarize(read_points(text))["step_max_mhz"] == pytest.approx(70.0)
 
 
-def test_schematic_run_at_typical():
-    # the bench's own log at tt, where frequency falls with vctrl
-    summary = summarize(read_points(SCHEMATIC.read_text()))
-    assert summary["span_min_mhz"] == pytest.approx(194.14, abs=0.01)
-    assert summary["step_max_mhz"] == pytest.approx(29.22, abs=0.01)
-    assert summary["band0_top_mhz"] == pytest.approx(2635.37)
-    assert summary["band7_bottom_mhz"] == pytest.approx(2254.40)
-    assert summary["band4_mid_mhz"] == pytest.approx(2427.59)
+def test_extracted_run_at_typical():
+    # the bench's own points at tt on the extracted core, where frequency
+    # falls with vctrl and band 0 takes three runs a point above 0.3 V
+    summary = summarize(read_points(EXTRACTED.read_text()))
+    assert summary["span_min_mhz"] == pytest.approx(184.52, abs=0.01)
+    assert summary["step_max_mhz"] == pytest.approx(37.87, abs=0.01)
+    assert summary["band0_top_mhz"] == pytest.approx(2670.91)
+    assert summary["band7_bottom_mhz"] == pytest.approx(2248.51)
+    assert summary["band4_mid_mhz"] == pytest.approx(2421.83)
     assert summary["cover_band"] == 3
-    assert summary["kvco_mhz_per_v"] == pytest.approx(273.3, abs=0.1)
+    assert summary["cover_margin_mhz"] == pytest.approx(48.81, abs=0.01)
+    assert summary["kvco_mhz_per_v"] == pytest.approx(242.0, abs=0.1)
     assert summary["fold_count"] == 0
+    assert summary["vctrl_offset_max_mv"] == pytest.approx(0.507)
+    assert summary["point_reruns"] == 13
 
 
 def test_line_order_does_not_matter():
@@ -100,7 +109,7 @@ def test_best_band_either_way():
     # band 4 moved down by 60 MHz spans 2360 to 2510 and now beats band 5
     text = typical()
     for vctrl, freq in zip(("0.3", "0.6", "0.9", "1.2", "1.5"), (2360, 2397.5, 2435, 2472.5, 2510)):
-        text = replace(text, f"point 4 {vctrl}", f"point 4 {vctrl} {freq:.2f} 0.99 440.0 0.0 1.50")
+        text = replace(text, f"point 4 {vctrl}", point(4, vctrl, freq, vpk=0.99))
     summary = summarize(read_points(text))
     assert summary["cover_band"] == 4
     assert summary["cover_margin_mhz"] == pytest.approx(26.5)
@@ -111,18 +120,18 @@ def test_uncovered_channel_gives_negative_margin():
     text = typical()
     for band in (4, 5, 6):
         for vctrl, freq in zip(("0.3", "0.6", "0.9", "1.2", "1.5"), (2430, 2440, 2450, 2460, 2470)):
-            text = replace(text, f"point {band} {vctrl}", f"point {band} {vctrl} {freq} 0.99 440.0 0.0 1.50")
+            text = replace(text, f"point {band} {vctrl}", point(band, vctrl, freq, vpk=0.99))
     summary = summarize(read_points(text))
     assert summary["cover_margin_mhz"] < 0
 
 
 @pytest.mark.parametrize("where", ["point 0 0.3", "point 7 1.5"])
 def test_worst_amplitude_swing_and_stress_at_either_end(where):
-    text = replace(typical(), "point 7 1.5", "point 7 1.5 2450.00 0.9000 440.0 0.10 1.9700")
-    text = replace(text, "point 0 0.3", "point 0 0.3 2600.00 0.9000 440.0 0.10 1.9700")
+    text = replace(typical(), "point 7 1.5", point(7, 1.5, 2450.0, vpk=0.9, vgs=1.97))
+    text = replace(text, "point 0 0.3", point(0, 0.3, 2600.0, vpk=0.9, vgs=1.97))
     band, vctrl = where.split()[1:]
-    freq = "2600.00" if band == "0" else "2450.00"
-    text = replace(text, where, f"{where} {freq} 0.7510 301.0 0.10 2.0400")
+    freq = 2600.0 if band == "0" else 2450.0
+    text = replace(text, where, point(band, vctrl, freq, vpk=0.751, swing=301.0, vgs=2.04))
     summary = summarize(read_points(text))
     assert summary["vpk_min_v"] == pytest.approx(0.751)
     assert summary["swing_min_mvpp"] == pytest.approx(301.0)
@@ -130,7 +139,7 @@ def test_worst_amplitude_swing_and_stress_at_either_end(where):
 
 
 def test_fold_is_counted():
-    text = replace(typical(), "point 2 1.5", "point 2 1.5 2600.00 0.90 440.0 0.0 1.50")
+    text = replace(typical(), "point 2 1.5", point(2, 1.5, 2600.0, vpk=0.90))
     summary = summarize(read_points(text))
     assert summary["fold_count"] == 1
     assert summary["folds"][2] == 1
@@ -138,17 +147,48 @@ def test_fold_is_counted():
 
 def test_kvco_takes_the_steeper_side_of_a_fold():
     # band 5 rises past the channel and falls back through it
-    text = replace(typical(), "point 5 1.2", "point 5 1.2 2500.00 0.94 451.0 0.0 1.50")
-    text = replace(text, "point 5 1.5", "point 5 1.5 2430.00 0.92 453.0 0.0 1.50")
+    text = replace(typical(), "point 5 1.2", point(5, 1.2, 2500.0, vpk=0.94))
+    text = replace(text, "point 5 1.5", point(5, 1.5, 2430.0, vpk=0.92))
     summary = summarize(read_points(text))
     assert summary["kvco_mhz_per_v"] == pytest.approx(70 / 0.3)
 
 
-@pytest.mark.parametrize("offset", ["12.5", "-10.5"])
-def test_unsettled_point_fails(offset):
-    text = replace(typical(), "point 3 0.9", f"point 3 0.9 2540.00 0.95 440.0 {offset} 1.50")
-    with pytest.raises(TuningError, match="band 3 vctrl 0.9"):
+@pytest.mark.parametrize("offset", [12.5, -10.5])
+def test_unsettled_gate_fails(offset):
+    text = replace(typical(), "point 3 0.9", point(3, 0.9, 2540.0, gate=offset))
+    with pytest.raises(TuningError, match="band 3 vctrl 0.9: varactor gate"):
         summarize(read_points(text))
+
+
+@pytest.mark.parametrize("offset", [1.05, -1.2, 60.0])
+def test_unsettled_vctrl_fails(offset):
+    text = replace(typical(), "point 3 0.9", point(3, 0.9, 2540.0, tune=offset))
+    with pytest.raises(TuningError, match="band 3 vctrl 0.9: vctrl offset"):
+        summarize(read_points(text))
+
+
+@pytest.mark.parametrize("drift", [1.5, -1.2, -99.0])
+def test_moving_amplitude_fails(drift):
+    # -99 % is a tank whose kick dies out
+    text = replace(typical(), "point 6 0.3", point(6, 0.3, 2330.0, drift=drift))
+    with pytest.raises(TuningError, match="band 6 vctrl 0.3: amplitude moves"):
+        summarize(read_points(text))
+
+
+@pytest.mark.parametrize("first, second", [(0.95, -0.40), (0.40, -0.95)])
+def test_largest_offsets_either_sign(first, second):
+    text = replace(typical(), "point 2 0.6", point(2, 0.6, 2547.5, gate=8 * first, tune=first))
+    text = replace(text, "point 5 1.5", point(5, 1.5, 2525.0, gate=8 * second, tune=second))
+    summary = summarize(read_points(text))
+    assert summary["vctrl_offset_max_mv"] == pytest.approx(0.95)
+    assert summary["gate_offset_max_mv"] == pytest.approx(7.6)
+
+
+def test_reruns_are_counted():
+    # seven points of the typical log take two runs
+    assert summarize(read_points(typical()))["point_reruns"] == 7
+    text = replace(typical(), "point 0 0.3", point(0, 0.3, 2600.0, runs=4))
+    assert summarize(read_points(text))["point_reruns"] == 10
 
 
 # ------------------------------------------------------------------------------
@@ -156,14 +196,19 @@ def test_unsettled_point_fails(offset):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("line", [
-    "point 3 0.9 2540.00 0.95 440.0 1.0",
-    "point 3 0.9 2540.00 0.95 440.0 1.0 1.50 7",
-    "point 3 0.9 2540.OO 0.95 440.0 1.0 1.50",
-    "point 3 0.9 nan 0.95 440.0 1.0 1.50",
-    "point 3 0.9 2540.00 0.95 440.0 1.0 inf",
-    "point 3.5 0.9 2540.00 0.95 440.0 1.0 1.50",
-    "point 3 0.95 2540.00 0.95 440.0 1.0 1.50",
-    "points 3 0.9 2540.00 0.95 440.0 1.0 1.50",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 1 7",
+    "point 3 0.9 2540.OO 0.95 440.0 1.0 0.2 1.50 0.1 1",
+    "point 3 0.9 nan 0.95 440.0 1.0 0.2 1.50 0.1 1",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 nan 1.50 0.1 1",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 inf 0.1 1",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 0",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 1.5",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 one",
+    "point 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 inf",
+    "point 3.5 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 1",
+    "point 3 0.95 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 1",
+    "points 3 0.9 2540.00 0.95 440.0 1.0 0.2 1.50 0.1 1",
 ])
 def test_garbled_line_fails(line):
     with pytest.raises(TuningError):
@@ -172,7 +217,7 @@ def test_garbled_line_fails(line):
 
 def test_band_out_of_range_fails():
     with pytest.raises(TuningError, match="band 8"):
-        read_points(typical() + "point 8 0.9 2300.00 0.95 440.0 1.0 1.50\n")
+        read_points(typical() + point(8, 0.9, 2300.0) + "\n")
 
 
 def test_missing_point_fails():
@@ -183,7 +228,7 @@ def test_missing_point_fails():
 
 def test_duplicate_point_fails():
     with pytest.raises(TuningError, match="twice"):
-        read_points(typical() + "point 6 1.2 2442.50 0.95 440.0 1.0 1.50\n")
+        read_points(typical() + point(6, 1.2, 2442.5) + "\n")
 
 
 @pytest.mark.parametrize("edge", ["point 0 0.3", "point 7 1.5", "point 4 0.9"])
@@ -196,6 +241,42 @@ def test_missing_edge_point_fails(edge):
 def test_empty_log_fails():
     with pytest.raises(TuningError, match="40 tuning points missing"):
         read_points("")
+
+
+# ------------------------------------------------------------------------------
+# ngspice errors
+# ------------------------------------------------------------------------------
+
+def after(text, marker, line):
+    """Put line in text just after the line marker."""
+    lines = text.splitlines()
+    index = lines.index(marker)
+    return "\n".join(lines[:index + 1] + [line] + lines[index + 1:]) + "\n"
+
+
+@pytest.mark.parametrize("band, vctrl, line", [
+    (7, 1.5, "Error: measure  last  when(WHEN) : out of interval"),
+    (2, 0.6, " meas tran peak max tank from=5.2e-09 to=1.7e-08 failed!"),
+    (0, 0.3, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-19"),
+])
+def test_ngspice_error_fails_its_point(band, vctrl, line):
+    # the point's line is still there, with the old value of a failed measure
+    text = after(EXTRACTED.read_text(), f"begin {band} {vctrl}", line)
+    with pytest.raises(TuningError, match=f"band {band} vctrl {vctrl}: "):
+        read_points(text)
+
+
+def test_missing_crossings_read_as_no_oscillation():
+    text = after(EXTRACTED.read_text(), "begin 6 1.5",
+                 "Error: measure  last  when(WHEN) : out of interval")
+    with pytest.raises(TuningError, match="band 6 vctrl 1.5: .* so no oscillation"):
+        read_points(text)
+
+
+def test_ngspice_error_before_the_points_fails():
+    text = "Error: vvar: no such vector.\n" + EXTRACTED.read_text()
+    with pytest.raises(TuningError, match="before the first point"):
+        read_points(text)
 
 
 # ------------------------------------------------------------------------------
@@ -213,7 +294,8 @@ def test_cli_figures():
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(values) == {"cover_margin_mhz", "cover_band", "vpk_min_v", "swing_min_mvpp",
                            "kvco_mhz_per_v", "vgs_peak_max_v", "fold_count", "span_min_mhz",
-                           "step_max_mhz", "band0_top_mhz", "band7_bottom_mhz", "band4_mid_mhz"}
+                           "step_max_mhz", "band0_top_mhz", "band7_bottom_mhz", "band4_mid_mhz",
+                           "gate_offset_max_mv", "vctrl_offset_max_mv", "point_reruns"}
     assert float(values["cover_margin_mhz"]) == pytest.approx(25.0)
     assert values["cover_band"] == "5"
     assert float(values["kvco_mhz_per_v"]) == pytest.approx(125.0)
@@ -222,6 +304,9 @@ def test_cli_figures():
     assert float(values["band0_top_mhz"]) == pytest.approx(2600.0)
     assert float(values["band7_bottom_mhz"]) == pytest.approx(2435.0)
     assert float(values["band4_mid_mhz"]) == pytest.approx(2495.0)
+    assert float(values["gate_offset_max_mv"]) == pytest.approx(4.65)
+    assert float(values["vctrl_offset_max_mv"]) == pytest.approx(0.93)
+    assert values["point_reruns"] == "7"
 
 
 def test_cli_bad_logs_fail(tmp_path):
@@ -229,3 +314,16 @@ def test_cli_bad_logs_fail(tmp_path):
     broken = tmp_path / "broken.log"
     broken.write_text(replace(typical(), "point 1 0.6", "point 1 0.6 garbled"))
     assert run(broken).returncode != 0
+
+
+@pytest.mark.parametrize("text", [
+    after(EXTRACTED.read_text(), "begin 5 0.9", "Error: measure  peak  max : out of interval"),
+    replace(typical(), "point 4 1.2", point(4, 1.2, 2532.5, tune=-1.4)),
+])
+def test_cli_prints_no_figure_from_a_failed_run(tmp_path, text):
+    log = tmp_path / "failed.log"
+    log.write_text(text)
+    result = run(log)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "band" in result.stderr
