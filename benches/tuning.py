@@ -239,7 +239,8 @@ def figure(output, name):
 
 def simulate(folder, deck_path):
     """Runs the deck, and stops it at the first error or unsettled point."""
-    log = folder / "tuning.log"
+    # run.log, the name that a deck bench's log had, for the datasheet plots
+    log = folder / "run.log"
     watch = tuning.Watch()
 
     # One line-buffered stream, so that each error follows its own point.
