@@ -548,12 +548,15 @@ was not reached, and the tuning bench's band 7 at 1.5 V ran at about 1 mV.
 
 Cause: the coil follows the corner's metal, so with high passives at 85 C
 its Q falls to 7.48 and its parallel resistance to 350 Ohm, against 463 Ohm
-at tt. With the pair's gm also lower when hot, the start-up margin
-gm Rp / 2 (not computed here) runs out, as finding B4 of the design review
-foresaw for ff_hot in band 0. No
-attempt was made in this step; the case stands in the pending list as
-crossing_hot_high_passives, and the pair's width or the tail current must
-grow for it.
+at tt. This was first put down to the start-up margin, but the settled run
+is flat at 0.63 V from 60 ns on, so the oscillator starts and then runs at
+the level that its losses allow. The tank loses more than the tail current
+replaces, an effective parallel resistance of about 220 Ohm against the
+coil's 300 to 350 Ohm there (review of the drawn core, finding F2), so the
+losses that are not the coil's must shrink and the tail current must grow.
+The start-up margin binds at ss_hot in band 7 at 1.5 V (finding F7), where
+the small-signal bench now measures it. No attempt was made in this step;
+the case stands in the pending list as crossing_hot_high_passives.
 
 22 Bank steps not binary on the extracted core
 ----------------------------------------------
@@ -636,3 +639,34 @@ start of growth and may be negative (-18.6 to -33.9 ns over the corners), and
 the testbench fails an edge before growth starts, not before the pulse ends.
 The model bench then gives a t90 within 0.8 ns of the transistors' at every
 corner (``signoff sim signoff/nattankvco.toml model --corner CORNER``).
+
+
+25 Gate resistance that no bench saw
+------------------------------------
+
+Seen in: the review of the drawn core (finding F1), then ``signoff sim
+signoff/nattankvco.toml osc --corner CORNER --samples 0`` and the margin
+and varactor benches on the extraction with its gate and channel resistance,
+at the four locked corners.
+
+Cause: the kit's MOS models hold no gate resistance and the extraction is
+capacitance only, so every bench simulated gates of zero resistance. The
+varactors' fingers are 50 um by 0.35 um, contacted at both ends, which gives
+each device 95.6 Ohm of poly and 12.7 Ohm of contacts, 54 Ohm a side for the
+two devices on a gate. The pair's 6 um fingers are contacted at one end
+only, because the kit's generator contacts short fingers at alternate ends,
+so each pair device carries 198.7 Ohm. With these resistors in the
+extraction the varactors' own Q at 2.44 GHz is 0.89 at tt and 0.77 at ss_hot
+(varactor bench), the osc bench gives 0.429 V at tt and 0.845 V at ss_cold
+at band 4 and 0.9 V and no oscillation at ss_hot and ff_hot, and the
+small-signal start-up margin gm Rp / 2 is 0.64 to 0.92 in the worst band
+(margin bench), against at least 2.
+
+Fix: ``scripts/gate_resistance.py`` adds each drawn MOS's gate poly and
+poly contacts, read from the drawn cells, and each varactor's channel, from
+the kit's models at full inversion, to the merged extraction that every
+bench simulates. The tank itself is not changed in this step. Short
+varactor fingers, a pair that keeps its gate resistance within 2 % of the
+tank's loss and a tail sized for ss_hot are the redesign's, and every row
+that the present tank misses stands in the pending list with its figure.
+

@@ -55,23 +55,26 @@ def value_rows(path):
 
 FIGURE = re.compile(r"^\s*(\w+) = ([-+0-9.eE]+)\s*$")
 COLUMNS = 6
+LOGS = ("run.log", "post.log", "command.log")
 
 
 def run_figures(spec):
     """Figures that each bench run printed, and the message of each run that
-    printed none, read from the runs' own logs."""
+    printed none, read from the runs' own logs: a deck's run.log and its
+    post-processing's post.log, or a command bench's command.log."""
     benches = {}
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        log = folder / "post.log" if (folder / "post.log").exists() else folder / "run.log"
-        if not log.exists():
+        logs = [folder / name for name in LOGS if (folder / name).exists()]
+        if not logs:
             continue
         figures, messages = {}, []
-        for line in log.read_text().splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = match.group(2)
-            elif line.startswith(f"{folder.parent.name}:") or " failed" in line:
-                messages.append(line.strip())
+        for log in logs:
+            for line in log.read_text().splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+                elif line.startswith(f"{folder.parent.name}:") or " failed" in line:
+                    messages.append(line.strip())
         benches.setdefault(folder.parent.name, {})[folder.name] = (figures, messages)
     return benches
 
