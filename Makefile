@@ -11,9 +11,10 @@ JOBS ?= 6
 
 .PHONY: all osc test unit model-lint model-test model-corners signoff layout extract layout-png datasheet-plots tail-sweep crossings mismatch clean
 
-# osc bench at typical, without the mismatch samples
-all: osc
+# the drawn core and its extraction with gate and channel resistance
+all: extract
 
+# osc bench at typical, without the mismatch samples
 osc: extract
 	signoff sim signoff/nattankvco.toml osc --corner tt --samples 0
 

@@ -617,8 +617,12 @@ the model bench reads 2408 to 2409 MHz, and the osc bench's settled run gives
 Fix in the model bench: each point starts vctrl above its source by the shift
 that the oscillation will give it, predicted from the points already run and
 corrected by a secant through the reruns, and each point is taken at the
-mean vctrl over its measured cycles. The tuning bench still reads its points
-in that window.
+mean vctrl over its measured cycles.
+
+Fix in the tuning bench: the same kicked start, with vctrl and both gates
+started where their cycle means will settle, and a point is read only with
+its mean vctrl within 1 mV of its source (the tank document, section 5). At
+tt band 4 at 0.9 V now reads 2421.83 MHz, against 2434.36 MHz before.
 
 
 24 Model growth held back to the end of the wake pulse

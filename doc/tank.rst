@@ -263,30 +263,34 @@ its budget of 42.6 MHz. The larger unit lowers a cell's on-state Q to about
 5 Tuning bench
 ==============
 
-Each point is one transient of 40 ns from its own operating point, measured
-over whole cycles after 25 ns. The varactor gates sit behind 2 MOhm, and the
-oscillation shifts each gate's cycle mean away from its start, by up to about
-80 mV (band 0 at 0.3 V, tt). Each gate is therefore started at vvar less a
-predicted shift. Band 0 extrapolates the shift along vctrl from
-its own earlier points, and each later band takes the band above at the same
-vctrl, corrected by the difference between the two bands at the previous
-vctrl. A point whose gate mean misses vvar by more than 6 mV is run once more
-from the shift that it measured, and ``measure/tuning.py`` rejects a point
-more than 10 mV off. The bench prints the number of such reruns as
-gate_retries.
+Each point is one transient that starts from a short differential kick
+scaled to land near the amplitude that the point settles at, so no point
+waits for growth from noise. The oscillation shifts the varactor gates'
+cycle means by up to about 80 mV and pulls vctrl below its source through
+the loop filter's 10 kOhm, so both gates and vctrl are started by initial
+conditions at the levels that their cycle means will settle at, predicted
+from the points already run. A point is run again, at most three times, by a
+secant through its runs while vctrl misses its source by more than 0.7 mV or
+a gate misses vvar by more than 6 mV. Each point is then measured over 20
+whole cycles. ``measure/tuning.py`` rejects a point whose mean vctrl is more
+than 1 mV from its source, whose gate is more than 10 mV from vvar or whose
+amplitude moves by more than 1 % over the window, and the bench then prints
+no figures. It prints the largest offsets as vctrl_offset_max_mv and
+gate_offset_max_mv and the reruns as point_reruns. The bench is
+``benches/tuning.py``, which shares its kicked run with the model bench.
 
-The table below gives the bench's CPU time on the schematic, from
-``/usr/bin/time -v`` around each ``signoff sim`` run.
+The table below gives the bench's CPU time and reruns at tt and ff_hot on
+the extraction without gate resistance, from ``/usr/bin/time -v`` around
+``signoff sim signoff/nattankvco.toml tuning --corner CORNER``. The bench
+that it replaced read each point 25 to 40 ns after a start from noise,
+while vctrl was still 60 to 90 mV under its source, and took 341 s at tt.
 
-=================================  ==========  ============
-Corner                             Reruns      CPU (s)
-=================================  ==========  ============
-tt                                 4           248
-ss_cold                            4           245
-ff_hot                             3           245
-ss_cold_low_passives               5           258
-ss_cold_low_passives_high_supply   5           258
-=================================  ==========  ============
+========  ==========  ============  ==============================
+Corner    Reruns      CPU (s)       Band 4 at 0.9 V (MHz)
+========  ==========  ============  ==============================
+tt        13          168           2421.83 (2434.36 unsettled)
+ff_hot    14          158           2505.1
+========  ==========  ============  ==============================
 
 6 Phase noise
 =============
