@@ -73,6 +73,12 @@ ss_cold  ss       1.62        -40 C        high
 ff_hot   ff       1.98        85 C         low
 =======  =======  ==========  ===========  =========================
 
+Note that every figure of this datasheet was taken before the extraction
+carried the gate and channel resistance that ``make extract`` now adds, and
+before the corner ss_hot was locked. With that resistance the present tank
+misses most rows (the README, section 1, and ``signoff/pending``), so these
+figures describe the drawing without its gate resistance, not the block.
+
 The runs behind the figures are listed below. Each ran on the extracted core
 (the merged extraction of the drawn core, ``make extract``) with the coil
 model, the buffer and the bias block attached, at commit e6a1a29, except the

@@ -218,9 +218,9 @@ it.
 ==  ===============================================  ========  ===============================================  ===============================================
 Id  Failing case                                     Severity  Fix                                              Covered by
 ==  ===============================================  ========  ===============================================  ===============================================
-E1  Varactor fingers of 50 um carry about 48 Ohm of  high      Fingers of 5 um or less, contacted at both       pending as varactor_gate_resistance; no bench
-    gate poly a side, a branch Q near 1.6 and a                ends, with the estimated gate resistance in      sees it, since the kit's models hold no gate
-    tank Q near 4, which no bench sees                         the netlists and a branch Q row                  resistance and extraction is capacitance only
+E1  Varactor fingers of 50 um carry about 48 Ohm of  high      Fingers of 5 um or less, contacted at both       pending as varactor_gate_resistance; every
+    gate poly a side, a branch Q near 1.6 and a                ends, with the estimated gate resistance in      bench sees it since the extraction carries
+    tank Q near 4, which no bench sees                         the netlists and a branch Q row                  gate resistance (section 11, F1)
 E2  The off reset nfet conducts when the gate        high      A reset switch that stays off with a terminal    pending as reset_switch_leakage (design
     swings to about -0.46 V at Vctrl 0.3 V,                    at -0.5 V, and a bench of the gate's average     failures, section 12: 72 nA at ff_hot in a sine
     pumping the gate mean over microseconds                    current                                          test)
@@ -254,11 +254,78 @@ M1  The drawn bank is not binary: bits 1 and 2 add   high      Unit cells, each 
     2.2 to 2.4 and 4.6 to 5.1 steps, so the model              pull-up and plate strap (design failures,        2.005 to 2.014 and 4.029 to 4.053 steps at
     missed bands 4 to 7 by up to 1.26 %                        section 22)                                      tt); model bench (row model_agreement)
 M2  The tuning bench reads its points 25 to 40 ns    medium    Start vctrl above its source by its predicted    model bench (design failures, section 23);
-    after the start, while vctrl is still 60 to 90             dip, as the model bench does                     the tuning bench is not changed, pending as
-    mV below its source, so its frequencies read                                                                tuning_vctrl_window
+    after the start, while vctrl is still 60 to 90             dip, as the model bench does                     the tuning bench reads each point at a settled
+    mV below its source, so its frequencies read                                                                vctrl (section 11, F3)
     0.3 to 0.7 % high
 M3  The model's jitter coefficient comes from a      low       Take the tap's DC ISF from frequency pushing     pending as model_jitter_coefficient, with the
     reduced phase-noise estimate, which first left             at the settled point, with the vctrl dip taken   model bench's and the pnoise bench's figures
     out the tail chain, 48 % of the pnoise bench's             out; its white term is still left out
     estimate at tt
+==  ===============================================  ========  ===============================================  ===============================================
+
+11 Review of the drawn core
+---------------------------
+
+The drawn and extracted core was reviewed at commit 1663a94 with runs on the
+merged extraction, with and without gate resistance added by hand. The fixes
+of this step make the benches see the losses that the review found, at the
+four locked corners; the tank itself is not changed, so every row that it
+misses stands in the pending list with its figure, open for the redesign.
+The table below lists each finding and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+F1  The varactors' 50 um fingers carry about 48 Ohm  high      The extraction step adds each drawn MOS's gate   tests/test_gate_resistance.py; every bench and
+    of gate poly a side, which the kit's models and            poly and contacts and each varactor's channel    the core's configuration at the four corners on
+    a capacitance-only extraction both leave out;              (scripts/gate_resistance.py), and every bench    the annotated extraction (varactors' own Q 0.89
+    with it the core no longer oscillates at ff_hot            simulates that netlist; short varactor fingers   at tt in the varactor bench); open for the
+                                                               are the redesign's                               redesign, pending as varactor_gate_resistance
+                                                                                                                and core_amplitude
+F2  No locked corner is hot with high-resistance     high      ss_hot locked; the osc bench prints the tank's   osc bench at the four corners (coil_loss_share
+    passives; at ss, 1.62 V, 85 C the tank loses               effective parallel resistance beside the coil's  33.4 % at tt and 64.8 % at ss_cold, no
+    more than the tail replaces (about 220 Ohm                 own, and the row coil_loss_share holds the coil  oscillation at ss_hot and ff_hot); open for the
+    against the coil's 300 to 350 Ohm)                         at 75 % of the tank's conductance or more        redesign, pending
+F3  The tuning bench reads each point while vctrl    high      Each point starts from a kick with vctrl and     tests/test_tuning.py (a point with vctrl off is
+    is still 60 to 90 mV under its source, so its              the gates at their settled levels, is rerun by   rejected); tuning bench at the four corners
+    frequencies read 0.3 to 0.7 % high                         a secant, and is rejected if its mean vctrl is   (tank document, section 5)
+                                                               more than 1 mV from its source
+F4  The off reset nfet conducts when the gate        medium    A reset path that leaks at most 1 nA at every    open for the redesign, pending as
+    swings below vss, 72 nA at ff_hot                          corner, with a bench                             reset_switch_leakage
+F5  The trim amplifier has no loop bench, and the    medium    A loop bench with its phase margin, and the      open for the redesign, pending as
+    model's jitter coefficient leaves out the                  model's coefficient from the pnoise bench's      trim_amplifier_stability and
+    tail's white noise                                         noise terms                                      model_jitter_coefficient
+F6  The tap's wire runs beside tankp only (7.7 fF    low       The same neighbours for both tank nodes where    open for the redraw; not changed in this step
+    to tankp, none to tankn)                                   the redraw moves the tap
+F7  At ss_hot in band 7 at 1.5 V the oscillator      high      A small-signal bench gives gm Rp / 2 from an AC  tests/test_margin.py; margin bench at the four
+    does not start: gm Rp / 2 about 1                          run at the operating point in every band at      corners (0.637 at ss_hot to 0.923 at ss_cold on
+                                                               vctrl 0.3 and 1.5 V, with the row                the annotated extraction); open for the
+                                                               startup_margin at 2 or more                      redesign, pending
+==  ===============================================  ========  ===============================================  ===============================================
+
+12 Review of the revised plan
+-----------------------------
+
+The plan revised for findings F1 to F6 was read, with the specification
+alone, by a reviewer who had no part in it. The table below lists each
+finding and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+G1  The tuning budgets fail at ss_hot, 6.1 % below   high      Every span, step, Kvco and edge budget held at   tuning bench at ss_hot in CI; open for the
+    tt, where spans and steps shrink about as f                ss_hot too                                       redesign, since with the gate resistance no
+    cubed                                                                                                       tuning figure is printed at any corner (pending
+                                                                                                                as band_coverage)
+G2  The amplitude, tail and power budgets            high      The tail set by one joint case at ss_hot with    open for the redesign, pending as
+    contradict each other: 0.84 V at ss_hot needs              power at most 13 mW at tt, the buffer cut to     amplitude_budget
+    6.3 to 6.6 mA in band 7, 14.0 to 14.5 mW at tt             0.6 to 0.8 mA and the losses that are not the
+                                                               coil's cut
+G3  The annotation as first planned misses each      high      The annotation adds the contacts, counted in     tests/test_gate_resistance.py (both contact
+    finger end's poly contact (152 Ohm) and the                the drawn cells, and the channel, from the       styles, the channel, a merged device, missing
+    varactor's channel, so a 4 um finger's Q is                kit's models at full inversion, each following   sizes); make extract prints the largest added
+    near 43, not 125                                           the corner                                       resistance of each model
+G4  The CPU budget does not close with four corners  medium    The bench plan re-cut before the fourth corner,  README, section 6, with the CI run's CPU
+    (about 125 CPU minutes of benches beside 23 of             each line with its measured CPU
+    fixed work)
 ==  ===============================================  ========  ===============================================  ===============================================
