@@ -202,3 +202,29 @@ phase-noise estimate, with the tail chain under the tap's DC ISF from
 frequency pushing, because the pnoise bench's injection runs would double its
 CPU time; the estimate lies 0.6 to 2.8 dB under the pnoise bench's over the
 corners and stands in the pending list.
+
+14 Benches that see the tank's loss
+-----------------------------------
+
+The extraction step now adds gate and channel resistance after merging the
+fingers (``scripts/gate_resistance.py``). The poly of each finger and its
+contacts are read from the drawn cells, because the kit's generator contacts
+short fingers at alternate ends even where both ends are asked for, so a
+pair finger of 6 um by 0.15 um carries its poly from one end and one contact.
+Sheet and contact resistance come from Magic's technology file and follow
+the corner through the kit's poly and licon corner parameters, and each
+varactor's channel comes from the kit's models at full inversion (vctrl
+1.5 V, gate at vvar) at the three processes and three temperatures, so that
+it follows the corner too. The resistors are plain elements, and the pnoise
+bench counts each with its device.
+
+The tuning bench became a command bench that shares the model bench's
+kicked run (``benches/kicked.py``): each point starts near its settled
+amplitude with vctrl and the gates at their settled levels and is read only
+with vctrl within 1 mV of its source. It took 158 to 168 s at tt and ff_hot
+on the extraction without gate resistance, against 341 s for the bench that
+read unsettled points. A margin bench gives the small-signal start-up
+margin from an AC run at the operating point in every band at vctrl 0.3 and
+1.5 V, in about 6 s a corner. The default make target draws and extracts the
+core only, because the osc bench at tt misses rows that stand in the pending
+list while the tank is unchanged.
