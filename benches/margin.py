@@ -5,14 +5,14 @@
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import margin, netlist
+from spice import runner
 
 BANDS  = range(8)
 LEVELS = (0.3, 1.5)                 # V, vctrl
@@ -25,12 +25,7 @@ CORE = ".xvco.xdut.xcore."
 
 ROOT = Path.cwd()
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"margin: {name} is not set")
-    return value
+environment, ngspice = runner("margin")
 
 
 # ------------------------------------------------------------------------------
@@ -112,20 +107,6 @@ echo "sweeps_done"
 .endc
 .end
 """
-
-
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                         capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(output)
-    failed = [line for line in output.splitlines()
-              if line.lower().lstrip().startswith(("error", "doanalyses"))]
-    if run.returncode != 0 or failed:
-        raise SystemExit(f"margin: ngspice failed on {name}: {' | '.join(failed[:3])}")
-    return run.stdout
 
 
 # ------------------------------------------------------------------------------

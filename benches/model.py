@@ -6,7 +6,6 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and
 SIGNOFF_TEMP.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -19,8 +18,11 @@ from kicked import CYCLES, GATE_RETRY_MV, KICK, KICK_SOURCE, STARTS, measured_ru
 from measure import modelfit, netlist, noise
 from measure.modelfit import ModelFitError
 from measure.waveform import WaveformError, read_columns
+from spice import runner
 
 ROOT = Path.cwd()
+
+environment, ngspice = runner("model", measures=True)
 
 # ------------------------------------------------------------------------------
 # Points
@@ -65,13 +67,6 @@ itap  0 xvco.xdut.tap dc {tapdc} ac 1
 xcoilalone coilp coiln 0 0 coil
 icoil coiln coilp dc 0 ac 1
 """
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: {name} is not set")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -282,20 +277,6 @@ echo "startup_done"
 .endc
 .end
 """
-
-
-def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(output)
-    failed = [line for line in output.splitlines()
-              if line.lower().lstrip().startswith(("error", "doanalyses"))
-              or ("meas" in line.lower() and "fail" in line.lower())]
-    if run.returncode != 0 or failed:
-        raise SystemExit(f"model: ngspice failed on {name}: {' | '.join(failed[:3])}")
-    return run.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -9,15 +9,15 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP.
 """
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import isf, netlist, noise, oscillation, pnoise
 from measure.waveform import read_wrdata
+from spice import runner
 
 # At the tap, 18 fC left the ISF's mean in the numerical noise: at tt it read
 # -8.6e9 rad/C with a 1 ps step and +0.2e9 with 2 ps. With 90 fC it read
@@ -59,12 +59,7 @@ BLOCKS = (
 
 ROOT = Path.cwd()
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"pnoise: {name} is not set")
-    return value
+environment, ngspice = runner("pnoise")
 
 
 # ------------------------------------------------------------------------------
@@ -150,19 +145,6 @@ wrdata {name}.dat tank
 .endc
 .end
 """
-
-
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                         capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in (run.stdout + run.stderr).splitlines()
-              if line.lower().startswith(("error", "doanalyses"))]
-    if run.returncode != 0 or failed:
-        raise SystemExit(f"pnoise: ngspice failed on {name}: {' | '.join(failed[:3])}")
-    return run.stdout
 
 
 def figure(text, name):

@@ -5,7 +5,6 @@
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kicked import (GAIN_RANGE, GATE_RETRY_MV, KICK, KICK_SOURCE, STARTS, TD, TUNE_GAIN,
                     measured_run, reruns)
 from measure import tuning
+from spice import runner
 
 ROOT = Path.cwd()
+
+environment = runner("tuning")[0]
 
 POINTS = [(band, level) for band in tuning.BANDS for level in tuning.VCTRL]
 LEVELS = len(tuning.VCTRL)
@@ -45,13 +47,6 @@ KICK_SPAN  = 0.5e-9                  # s
 KICK_RANGE = (0.25 * KICK, 2 * KICK)  # A
 
 BUFFER_FIGURES = ("buffer_gate_v", "buffer_tail_vds_v")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"tuning: {name} is not set")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -83,7 +78,7 @@ def prediction(index):
 def run_block(index, band, level):
     """One run of a point, with its shifts, misses and amplitude drift, and
     what its kick gave against where it settled."""
-    return f"alterparam kick = $kick\n" + measured_run(CYCLES, STOP) + f"""let shiftleft[{index}] = meanleft - $startleft
+    return "alterparam kick = $kick\n" + measured_run(CYCLES, STOP) + f"""let shiftleft[{index}] = meanleft - $startleft
 let shiftright[{index}] = meanright - $startright
 let shifttune[{index}] = meantune - $starttune
 let gateoffset = 1000 * max(abs(meanleft - $vvar), abs(meanright - $vvar))

@@ -21,7 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from merge_fingers import MergeError, logical_lines, number, parse_mos  # noqa: E402
+from merge_fingers import MergeError, logical_lines, parse_mos  # noqa: E402
 
 MAG_UNIT = 0.005            # um, Magic's internal unit at magscale 1 2
 CHANNEL_LAYERS = re.compile(r"[np]mos\w*$")
