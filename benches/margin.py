@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import margin, netlist
+import pnoise as pnoise_bench
 from spice import runner
 
 BANDS  = range(8)
@@ -22,8 +23,6 @@ PORTS = netlist.CorePorts(
     tankp="xvco.xdut.tankp", tankn="xvco.xdut.tankn", tap="xvco.xdut.tap",
     vctrl="xvco.vctrl", vvar="xvco.xdut.vvar", bits=("xvco.b0", "xvco.b1", "xvco.b2"))
 CORE = ".xvco.xdut.xcore."
-
-ROOT = Path.cwd()
 
 environment, ngspice = runner("margin")
 
@@ -43,18 +42,7 @@ icoil coiln coilp dc 0 ac 1
 
 
 def preamble(title):
-    return "\n".join([
-        title,
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT / 'circuits/nattankvco.spice'}",
-        f".include {ROOT / 'benches/harness.spice'}",
-        f".param band={BANDS[0]} tune={LEVELS[0]}",
-        "vsupply supply 0 {vdd}",
-        "vpd     pdlow  0 0",
-        "xvco    supply pdlow harness",
-        SOURCES,
-    ])
+    return pnoise_bench.preamble(title, tune=LEVELS[0], band=BANDS[0]) + SOURCES
 
 
 def listing_deck():

@@ -66,14 +66,14 @@ environment, ngspice = runner("pnoise")
 # Decks
 # ------------------------------------------------------------------------------
 
-def preamble(title, tune=0.9):
+def preamble(title, tune=0.9, band=4):
     return "\n".join([
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'circuits/nattankvco.spice'}",
         f".include {ROOT / 'benches/harness.spice'}",
-        f".param band=4 tune={tune}",
+        f".param band={band} tune={tune}",
         "vsupply supply 0 {vdd}",
         "vpd     pdlow  0 0",
         "xvco    supply pdlow harness",
