@@ -26,81 +26,92 @@ b2 b1 b0 ----------------[tank: 3-bit MIM bank, nfet switches]--tankp ----------
 
 ## 1 Results
 
-The table below gives each row's worst figure over the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and, for the
-mismatch rows, over ten fixed-seed samples at tt. Every figure is from the
-extracted core (the merged extraction of the drawn core) with the coil model,
-the buffer and the bias block on their schematics, except coil_q (the coil
-model alone) and model_agreement (the real-number model against the extracted
-core's transistors). The figures were printed by the runs that
-`doc/datasheet.rst` lists in its section 3, at commit e6a1a29, bench by
-bench: `signoff sim signoff/nattankvco.toml BENCH --corner CORNER` for osc,
-tuning, pnoise, pdown and model, and `signoff run
-signoff/nattankvco_core.toml` for core_amplitude. signoff's own lines say "on
-the schematic" for these runs, because the coil, buffer and bias stay
-schematics; the core in every run is the project's extraction. Rows that are
-not met stand in `signoff/pending` with their reason. One run of `.ci/run` on
-a clean clone of commit 1cf7c93, which differs from e6a1a29 in documents,
-the fitted corners' banners and a rewrite of the model bench that leaves its
-deck unchanged, printed the same figure for every row. The phase noise is an
-estimate from .noise densities at the bias point and a 16-phase ISF from
-charge injection, which ignores cyclostationary noise.
+The table below gives each row's figure at the four locked corners, tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and
+ff_hot (ff, 1.98 V, 85 C), high-resistance passives at the two slow corners
+and low at ff_hot, and for the mismatch rows the worst of ten fixed-seed
+samples at tt. The figures were printed by `signoff run` in the run of
+`.ci/run` named in section 6. Every figure is from the extracted core with the
+coil model, the buffer and the bias block on their schematics, except coil_q
+(the coil model alone) and model_agreement (the real-number model against
+the extracted core's transistors). The extraction is Magic's netlist with its
+parallel fingers merged and each MOS's gate resistance and each varactor's
+channel added by `make extract`. signoff's own lines say "on the schematic"
+for these runs, because the coil, buffer and bias stay schematics; the core in
+every run is the project's extraction. "none" means that the bench gave no
+figure at that corner, and every row that is not met stands in
+`signoff/pending` with its reason. The phase noise is an estimate from .noise
+densities at the bias point and a 16-phase ISF from charge injection, which
+ignores cyclostationary noise.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| function_typical | 2400 to 2483.5 MHz at tt | 2423.7 MHz | tt | met |
-| function_corners | 2200 to 2700 MHz | 2354.8 to 2506.3 MHz | ss_cold, ff_hot | met |
-| band_coverage | margin at least 0 MHz | 36.66 MHz | ff_hot | met |
-| amplitude | at least 0.7 V peak | 1.150 V | tt | met |
-| amplitude_mismatch | at least 0.7 V peak | 1.287 V | tt, sample 7 | met |
-| symmetry_duty | at most 2 % | 0.348 % | tt, sample 6 | met |
-| symmetry_amplitude | at most 5 % | 3.698 % | tt, sample 6 | met |
-| startup | at most 200 ns | 53.57 ns | ff_hot | met |
-| phase_noise_typical | at most -108 dBc/Hz at tt | -117.89 dBc/Hz | tt | met |
-| phase_noise | at most -104 dBc/Hz | -117.89 dBc/Hz | tt | met |
-| phase_noise_stretch | at most -114 dBc/Hz | -117.89 dBc/Hz | tt | met |
-| buffer_swing | at least 300 mVpp | 1030.2 mVpp | ff_hot | met |
-| power | at most 14 mW at tt | 10.62 mW | tt | met |
-| coil_q | 9.5 to 10.5 | 9.99 | tt | met |
-| powerdown_current | at most 1 uA | 0.0034 uA | ff_hot, 85 C | met |
-| model_agreement | at most 1 % | 0.445 % | ss_cold | met |
-| core_amplitude | at least 0.7 V peak | 1.305 V | | met (drawn core, DRC and LVS clean) |
-| tuning_monotonic (project) | 0 folds | 0 folds | every corner | met |
-| varactor_gate_stress (project) | at most 1.98 V | 1.761 V | ss_cold | met |
-| band_span (project) | at least 160 MHz | 166.1 MHz | ss_cold | met |
-| band_coverage_margin (project) | at least 20 MHz | 36.66 MHz | ff_hot | met |
-| kvco_channel (project) | at most 300 MHz/V | 276.9 MHz/V | ss_cold | met |
-| wake_settling (project) | at most 3 % | 1.975 % | ff_hot | met |
-| wake_settling_mismatch (project) | at most 3 % | 1.715 % | tt, sample 7 | met |
-| wake_frequency (project) | at most 0.1 % | 0.0730 % | ss_cold | met |
-| wake_frequency_mismatch (project) | at most 0.1 % | 0.1469 % | tt, sample 9 | pending, 2 of 10 samples over |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 2400 to 2483.5 MHz at tt | 2431.7 MHz | | | | met |
+| function_corners | 2200 to 2700 MHz | 2431.7 MHz | 2365.8 MHz | none | none | pending, no oscillation at ss_hot and ff_hot |
+| band_coverage | margin at least 0 MHz | none | none | none | none | pending, the tuning bench stops at an unsettled point |
+| amplitude | at least 0.7 V peak | none | none | none | none | pending, as band_coverage |
+| amplitude_mismatch | at least 0.7 V peak | 0.3966 V (sample 5) | | | | pending |
+| symmetry_duty | at most 2 % | 1.506 % (sample 5) | | | | met |
+| symmetry_amplitude | at most 5 % | 3.253 % (sample 9) | | | | met |
+| startup | at most 200 ns | none (0.429 V settled) | 54.52 ns | none | none | pending |
+| phase_noise_typical | at most -108 dBc/Hz at tt | -104.71 dBc/Hz | | | | pending |
+| phase_noise | at most -104 dBc/Hz | -104.71 dBc/Hz | -118.32 dBc/Hz | none | none | pending |
+| phase_noise_stretch | at most -114 dBc/Hz at tt | -104.71 dBc/Hz | | | | stretch, missed |
+| buffer_swing | at least 300 mVpp | none | none | none | none | pending, as band_coverage |
+| power | at most 14 mW at tt | 10.47 mW | | | | met |
+| coil_q | 9.5 to 10.5 at tt | 9.99 | | | | met |
+| powerdown_current | at most 1 uA at 85 C | 0.0019 uA | 0.0013 uA | 0.0013 uA | 0.0034 uA | stretch, met |
+| model_agreement | at most 1 % | 0.1508 % | 0.2204 % | none | none | pending, no oscillation to fit at ss_hot and ff_hot |
+| core_amplitude | at least 0.7 V peak | 0.465 V | 0.796 V | 0 V | 0.0000017 V | pending (drawn core, DRC and LVS clean) |
+| tuning_monotonic (project) | 0 folds | none | none | none | none | pending, as band_coverage |
+| varactor_gate_stress (project) | at most 1.98 V | none | none | none | none | pending, as band_coverage |
+| band_span (project) | at least 160 MHz | none | none | none | none | pending, as band_coverage |
+| band_coverage_margin (project) | at least 20 MHz | none | none | none | none | pending, as band_coverage |
+| kvco_channel (project) | at most 300 MHz/V | none | none | none | none | pending, as band_coverage |
+| wake_settling (project) | at most 3 % | 49.72 % | 3.204 % | none | none | pending |
+| wake_settling_mismatch (project) | at most 3 % | 53.48 % (sample 10) | | | | pending |
+| wake_frequency (project) | at most 0.1 % | 0.6276 % | 0.1117 % | none | none | pending |
+| wake_frequency_mismatch (project) | at most 0.1 % | 0.7067 % (sample 8) | | | | pending |
+| startup_margin (project) | gm Rp / 2 at least 2 | 0.881 | 0.923 | 0.637 | 0.843 | pending |
+| coil_loss_share (project) | at least 75 % | 33.4 % | 64.8 % | none | none | pending |
 
-The tuning bench reads its points while vctrl is still recovering through
-the loop filter, so the tuning rows above may read 0.3 to 0.7 % high in
-frequency; this stands in `signoff/pending` as tuning_vctrl_window.
+The tank was drawn and centred on an extraction without gate resistance,
+where every row but wake_frequency_mismatch was met at tt, ss_cold and
+ff_hot (CI on commit 1cf7c93). Its varactors' 50 um fingers carry 54 Ohm of
+gate poly and contacts a side, and its pair's fingers, contacted at one end
+each, 198.7 Ohm a device. With that resistance in the extraction the
+varactors' own Q at 2.44 GHz is 0.89 at tt (varactor bench), the pair's
+small-signal margin gm Rp / 2 is under 1 at Vctrl 1.5 V in every band at
+every corner, and the oscillator runs at 0.43 V at tt and not at all at
+ss_hot and ff_hot at band 4 and 0.9 V. The redesign of the tank for these
+losses is the next step; the rows above are its starting point.
 
-The planted faults were run by `signoff run` in that CI run.
-bank_bit_order swaps the b1 and b2 switch gates in a copy of the tank and the
-drawn core, and model_agreement caught it with 2.49 to 2.85 % at the three
-corners. boost_diode_units was caught by wake_settling (91 to 121 %) and
-pair_cross_via by the core's LVS. tail_filter_units cannot reach the drawn
-core's extraction, and stands in `signoff/pending`.
+The planted faults were run by `signoff run` in the same CI run. None of the
+three of the oscillator's configuration can be caught while the tank is
+unchanged, because each one's row already misses without it (model_agreement
+for bank_bit_order, wake_settling for boost_diode_units and startup for
+tail_filter_units), so all three stand in `signoff/pending`. On the
+extraction without gate resistance bank_bit_order was caught with 2.49 to
+2.85 % and boost_diode_units with 91 to 121 %. pair_cross_via is caught by the
+core's LVS.
 
 The drawn core is 186.8 um by 232.3 um, 43392 um2 (core.area_um2 of the
 LVS), with 2113 fF of extracted wiring. With the coil and its fill keep-out
 (273 um plus 20 um a side, 313 um square, 97969 um2) the block takes
 141361 um2.
 
-The sweeps outside CI found more: at the crossings with hot, high-resistance
-passives the oscillator barely starts, at the cold low-passive crossings the
-coverage margin falls to 15.1 MHz, and the wake-up rows miss at several
-crossings and mismatch samples. The crossings and mismatch records and
-`signoff/pending` give the figures; they were made on the bank before its
-unit cells.
+The sweeps outside CI were made before the gate resistance entered the
+extraction and before the bank's unit cells. At the crossings with hot,
+high-resistance passives the oscillator ran at 0.63 to 0.71 V, flat after
+about 60 ns, because the tank lost more than the tail replaced; at the cold
+low-passive crossings the coverage margin fell to 15.1 MHz, and the wake-up
+rows missed at several crossings and mismatch samples. The crossings and
+mismatch records and `signoff/pending` give the figures.
 
-The datasheet, `doc/datasheet.rst`, gives every figure at each corner, the
-tuning curves, the start-up, the phase noise against offset, the layout and
-the model's use and agreement.
+The datasheet, `doc/datasheet.rst`, gives the tuning curves, the start-up,
+the phase noise against offset, the layout and the model's use and
+agreement. Its figures were taken at three corners on the extraction without
+gate resistance, as it says.
 
 ## 2 Ports
 
@@ -119,7 +130,7 @@ Two commands set up and run the project on a fresh machine with the tools
 below installed:
 
 ```
-make          # the drawn core and its extraction, then the osc bench at typical without mismatch samples
+make          # the drawn core and its extraction with gate and channel resistance
 make test     # unit tests, the drawn core and its extraction, then signoff run on each configuration
 ```
 
@@ -134,6 +145,7 @@ configurations. Other targets:
 | `make model-test` | lints `model/nattankvco.sv` with Verilator and runs its testbench in Icarus on the test corner and the three fitted corners |
 | `make model-corners` | runs the model bench at tt, ss_cold and ff_hot and copies each fitted package into `model/corners/`, with the command and commit in its banner |
 | `make datasheet-plots` | runs the tuning bench and the osc, pnoise and pdown benches at the three corners and draws the datasheet's plots and the layout picture |
+| `make osc` | runs the osc bench at typical without mismatch samples; it exits non-zero while the rows that it misses stand in `signoff/pending` |
 | `make layout-png` | draws `doc/core_layout.png` from the drawn core |
 | `make tail-sweep` | records the amplitude against tail current in `doc/tail_sweep.rst` |
 
@@ -168,9 +180,9 @@ The folders are listed below.
 | circuits | one hand-written SPICE subcircuit a block: pair, tail, tank, buffer, bias, coil, core and the top level nattankvco |
 | layout | `core.tcl`, the Magic script that draws the core from the kit's device generators |
 | model | `nattankvco.sv`, the real-number SystemVerilog model; its self-checking testbench; the agreement testbench of the model bench; the fitted corners in `corners/` (generated by the model bench); its README |
-| benches | osc, tuning, varactor, pnoise, pdown, coil, model and core benches, the synthesizer harness they share, the blocks and benches shared by every configuration (`benches.toml`) and the crossings configuration (`crossings.toml`) |
-| measure | measurement code: waveforms, start-up, wake-up, oscillation, tuning, noise, the netlist roles of the noise sources, ISF, phase noise, the coil reduction and the model fit |
-| scripts | the merge of extracted fingers, the corner sweeps, the tail sweep, the varactor plot, the layout picture and the datasheet's plots |
+| benches | osc, tuning, margin, varactor, pnoise, pdown, coil, model and core benches, the kicked run that the tuning and model benches share, the synthesizer harness they share, the blocks and benches shared by every configuration (`benches.toml`) and the crossings configuration (`crossings.toml`) |
+| measure | measurement code: waveforms, start-up, wake-up, oscillation, tuning, the small-signal start-up margin, noise, the netlist roles of the noise sources, ISF, phase noise, the coil reduction and the model fit |
+| scripts | the merge of extracted fingers, the gate and channel resistance of the extraction, the corner sweeps, the tail sweep, the varactor plot, the layout picture and the datasheet's plots |
 | tests | unit tests of the measurement code and scripts, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
 | doc | the datasheet and its plots, coil derivation, tank, layout, crossings and mismatch records, plan changes, design review, design failures and the tail sweep |
@@ -178,15 +190,31 @@ The folders are listed below.
 ## 5 Sign-off
 
 `signoff/nattankvco.toml` judges every locked row and the project's rows at
-tt, ss_cold and ff_hot, with ten fixed-seed mismatch samples at tt for the
+tt, ss_cold, ss_hot and ff_hot, with ten fixed-seed mismatch samples at tt for the
 rows that ask for them. Its benches simulate the drawn core, extracted, with
 the coil model, the buffer and the bias block attached.
 `signoff/nattankvco_core.toml` checks the drawn core itself: DRC, LVS, the
 extracted wiring and the row core_amplitude. `make test` first draws the core
 (`make layout`) and extracts it (`make extract`). The extraction that the
 benches simulate is Magic's netlist with its parallel fingers merged into one
-instance each by `scripts/merge_fingers.py`, named by the core's `extracted`
-key, so signoff holds it to the schematic and to Magic's capacitance.
+instance each by `scripts/merge_fingers.py`, then annotated by
+`scripts/gate_resistance.py`, named by the core's `extracted` key, so signoff
+holds it to the schematic and to Magic's capacitance.
+
+The kit's MOS models hold no gate resistance and the extraction is
+capacitance only, so the annotation adds, in series with each MOS's gate, its
+gate poly, rho W / (12 n L) for fingers contacted at both ends and
+rho W / (3 n L) for one end, and its poly contacts in parallel, and, in series
+with each varactor's joined source and drain, its channel, L / (12 W n mu Cox
+Vov) at full inversion. The contacted ends and the cuts of each finger are
+read from the drawn cells, rho (48.2 Ohm per square) and a contact's 152 Ohm
+from Magic's technology file, and mu Cox Vov from the kit's models at vctrl
+1.5 V with the gate at vvar. Each resistor is a plain element, so it makes
+thermal noise, and carries expressions of the kit's corner parameters (poly
+and contact sheet values, their temperature coefficients and the oxide), so
+its value follows the simulated corner. `make extract` writes every added
+resistor to `build/extracted/gate_resistance.log` and prints the largest of
+each model. The pnoise bench counts each resistor with its device.
 
 Two make targets run outside CI on the extracted core and record their results,
 failures included: `make crossings` runs the pdown, osc and tuning benches at
@@ -197,28 +225,50 @@ the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
 
 ## 6 CI time
 
-The run of `.ci/run` on a clean clone of commit 1cf7c93, with 8 cores, an
-empty HOME and nothing else running, took 1534 s of wall time (25 min 34 s)
-and 132 min of user CPU, and exited 0. The spec group of
-`signoff/nattankvco.toml` took 917 s and its faults 478 s. The run before the
-model bench and the fault bank_bit_order, on commit 3bb5013, took 1282 s
-while it shared the machine with a sweep. The table below gives
-one run of each bench at tt on the extracted core, from the shell's `time`
-or `/usr/bin/time` around `signoff sim signoff/nattankvco.toml BENCH
---corner tt` (`--samples 0` for osc), against the plan's CPU budget. The
-osc, tuning and pnoise figures come from drawings before the bank's unit
-cells, whose netlists differ only in the bank and the fixed MIM; the core
-figure comes from a scratch run of the core bench on an earlier drawing.
+The run of `.ci/run` on a clean clone of commit 923d495, with 8 cores, an
+empty HOME and nothing else running, took 970 s of wall time (16 min 10 s) and
+81.8 min of CPU (user and system), and exited 0. A machine of 2 cores
+takes at least half of that CPU time in wall time, so CI must stay within
+150 CPU minutes to end within 120 minutes there.
 
-| Bench | User CPU at tt | Budget |
-|---|---|---|
-| osc | 220 s | 180 s (not met, in `signoff/pending`) |
-| tuning | 410 s (376 s at ff_hot, 384 s at ss_cold) | 480 s |
-| pnoise | 219 s | 300 s |
-| model | 175 s, at commit e6a1a29 | 180 s |
-| core | 39.6 s (the CI run's spec check of the core took 43 s of wall time for three corners) | 60 s |
-| pdown, coil | about 1 s each | |
+The table below gives every line of that run with the CPU of one run, from
+`/usr/bin/time` around `signoff sim CONFIG BENCH --corner CORNER --samples 0`
+on the same netlists, four runs side by side (the mismatch samples from one
+`signoff sim` of the osc bench with ten samples, five at a time). A fault's
+reruns are counted with the CPU of the unfaulted runs. A run whose core does
+not oscillate stops early, so several lines are short only while the tank is
+unchanged; the last column gives the budget for a tank that oscillates at
+every corner, from the same benches on the extraction without gate
+resistance (osc 202 to 220 s, tuning 158 to 168 s, pnoise 219 s, model 112 to
+175 s a run).
 
-The configuration runs osc 13 times (three corners and ten samples) and 3
-more times for the fault boost_diode_units, tuning and pnoise 3 times each,
-and model 3 times and 3 more times for the fault bank_bit_order.
+| Line | Runs | CPU a run (s) | CPU (min) | Budget (min) |
+|---|---|---|---|---|
+| osc at the four corners | 4 | 163, 197, 146, 143 | 10.8 | 14.7 |
+| osc, mismatch samples at tt | 10 | 153 | 25.5 | 36.7 |
+| osc for the fault boost_diode_units | 4 | as osc | 10.8 | 14.7 |
+| tuning | 4 | 34, 40, 10, 44 (each stops at an unsettled point) | 2.1 | 11.2 |
+| pnoise | 4 | 179, 232, 77, 152 | 10.7 | 14.6 |
+| model | 4 | 127, 163, 116, 129 | 8.9 | 11.7 |
+| model for the fault bank_bit_order, after `make extract` | 4 | as model | 9.0 | 11.8 |
+| margin | 4 | 5.8, 6.1, 4.9, 5.3 | 0.4 | 0.4 |
+| pdown and coil | 4 and 1 | 3.7 to 4.4, 1.3 | 0.3 | 0.3 |
+| fault tail_filter_units | 0 | signoff refuses the patched extraction before any run | 0 | 0 |
+| core bench (`nattankvco_core`) | 4 | 42, 44, 37, 39 | 2.7 | 2.7 |
+| DRC, LVS, extraction and the fault pair_cross_via | | under 30 s in all | 0.5 | 0.5 |
+| unit tests, model lint and testbench, layout and extraction | | 24, 11 and 10 | 0.8 | 0.8 |
+| all lines | | | 82.5 | 130.1 |
+
+The corners are tt, ss_cold, ss_hot and ff_hot in that order. The lines add
+up to 82.5 min against the 81.8 min that the whole run took, installs
+included, because one run's CPU time moves by about 10 % with the load
+beside it (pnoise at tt took 157 s alone and 179 s with three others). The
+budget leaves about 20 min of the 150 for the loop bench of the trim
+amplifier and the redesign's other runs. The osc bench
+runs its settled and start-up transients of 240 and 620 ns in every sample,
+because the wake-up rows compare a sample with itself, so its ten samples
+are the largest line. Each planted fault reruns its row's bench at every
+corner, and each is aimed at the bench that holds its row: boost_diode_units
+needs the osc bench's start-up run, and bank_bit_order the model bench, whose
+agreement is the model's own figure. The plan's budget of 3 CPU minutes for
+an osc run is not met at ss_cold (197 s), and stands in `signoff/pending`.
