@@ -80,7 +80,8 @@ where every row but wake_frequency_mismatch was met at tt, ss_cold and
 ff_hot (CI on commit 1cf7c93). Its varactors' 50 um fingers carry 54 Ohm of
 gate poly and contacts a side, and its pair's fingers, contacted at one end
 each, 198.7 Ohm a device. With that resistance in the extraction the
-varactors' own Q at 2.44 GHz is 0.89 at tt (varactor bench), the pair's
+varactors' own Q at 2.44 GHz is 0.89 at tt (`signoff sim
+signoff/nattankvco.toml varactor --corner tt`, extracted core), the pair's
 small-signal margin gm Rp / 2 is under 1 at Vctrl 1.5 V in every band at
 every corner, and the oscillator runs at 0.43 V at tt and not at all at
 ss_hot and ff_hot at band 4 and 0.9 V. The redesign of the tank for these
@@ -92,8 +93,10 @@ unchanged, because each one's row already misses without it (model_agreement
 for bank_bit_order, wake_settling for boost_diode_units and startup for
 tail_filter_units), so all three stand in `signoff/pending`. On the
 extraction without gate resistance bank_bit_order was caught with 2.49 to
-2.85 % and boost_diode_units with 91 to 121 %. pair_cross_via is caught by the
-core's LVS.
+2.85 % and boost_diode_units with 91 to 121 % (CI on commit 1cf7c93). In this
+run the slips still moved their rows, model_agreement to 2.7508 % at tt
+against 0.1508 % and wake_settling to 475.3 % against 49.72 %, each on the
+extracted core. pair_cross_via is caught by the core's LVS.
 
 The drawn core is 186.8 um by 232.3 um, 43392 um2 (core.area_um2 of the
 LVS), with 2113 fF of extracted wiring. With the coil and its fill keep-out
