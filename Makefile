@@ -66,18 +66,29 @@ layout:
 # the project's extraction: Magic's netlist of the core with parallel
 # fingers merged and each MOS's gate resistance and each varactor's channel
 # added, which signoff holds to the schematic and to Magic's capacitance
-# through the core's extracted key
+# through the core's extracted key. The channel is fitted to the kit's
+# non-quasi-static model at each process and temperature, with each gate at
+# its level in the whole oscillator.
 MAGIC_TECH = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 KIT_MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined
+OSCILLATOR = circuits/coil.spice circuits/buffer.spice circuits/bias.spice circuits/nattankvco.spice \
+             benches/harness.spice
 
 extract: layout
-	rm -f build/extracted/core.spice build/extracted/core_merged.spice build/extracted/core_annotated.spice
+	rm -rf build/extracted/core.spice build/extracted/core_merged.spice build/extracted/core_annotated.spice \
+	  build/extracted/channel_fit build/extracted/channel_fit.json
 	signoff extract signoff/nattankvco_core.toml core -D core_extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(PYTHON) scripts/channel_fit.py build/extracted/core_merged.spice build/extracted/channel_fit.json \
+	  --kit $(KIT_MODELS) $(OSCILLATOR:%=--top %) --instance xvco.xdut.xcore \
+	  --work build/extracted/channel_fit --jobs $(JOBS) > build/extracted/channel_fit.log \
+	  || { cat build/extracted/channel_fit.log; exit 1; }
 	$(PYTHON) scripts/gate_resistance.py build/extracted/core_merged.spice build/extracted/core_annotated.spice \
-	  --layout build/layout --technology $(MAGIC_TECH) --kit $(KIT_MODELS) > build/extracted/gate_resistance.log \
+	  --layout build/layout --technology $(MAGIC_TECH) --kit $(KIT_MODELS) \
+	  --channel build/extracted/channel_fit.json > build/extracted/gate_resistance.log \
 	  || { cat build/extracted/gate_resistance.log; exit 1; }
 	@grep "largest" build/extracted/gate_resistance.log
+	@grep "exceeds" build/extracted/channel_fit.log || echo "channel_fit: every point within reach of a series resistance"
 
 # picture of the drawn core
 layout-png: layout

@@ -12,6 +12,9 @@ core bench: running amplitude of the core with the coil attached
 
 .param band=4 tune=0.9 noiserms=0
 
+* varactor channel fit: small-signal for .noise, transient for the run
+.param channel_fit=0
+
 vsupply supply 0 {vdd}
 vpd     pdlow  0 0
 xvco    supply pdlow harness
@@ -28,6 +31,7 @@ setplot noise1
 let density = inoise_spectrum
 let rms = density / sqrt(2 * 5e-12)
 alterparam noiserms = $&rms
+alterparam channel_fit = 1
 reset
 
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn)

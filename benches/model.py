@@ -164,7 +164,7 @@ def deck():
 .include {ROOT / 'circuits/nattankvco.spice'}
 .include {ROOT / 'benches/harness.spice'}
 
-.param band=4 tune=0.9 pdhigh=0 kick=0 noiserms=0 tapdc=0
+.param band=4 tune=0.9 pdhigh=0 kick=0 noiserms=0 tapdc=0 channel_fit=0
 .param gateleft=0.2 gateright=0.2 tunestart=0.9
 vsupply supply 0 {{vdd}}
 vpd     pdsource 0 pwl(0 {{pdhigh}} {(ENABLE - 50e-12) * 1e9:g}n {{pdhigh}} {(ENABLE + 50e-12) * 1e9:g}n 0)
@@ -221,6 +221,9 @@ set vvar = $&vvar
 set volts = $&volts
 echo "vvar_v = $vvar"
 destroy all
+
+* the varactor channels' transient fit from here on
+alterparam channel_fit = 1
 
 * ------------------------------------------------------------------------------
 * Fit, held-out and settled points

@@ -9,6 +9,10 @@ osc bench: start-up and steady oscillation at band 4 and vctrl 0.9 V
 
 .param band=4 tune=0.9
 
+* The extraction's varactor channels follow tune and this choice of their
+* fit: 0 small-signal for the noise run, 1 transient for the transients.
+.param channel_fit=0
+
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
@@ -60,6 +64,7 @@ if density <= 0
   quit 1
 end
 alterparam noiserms = $&rms
+alterparam channel_fit = 1
 
 * running bias
 op

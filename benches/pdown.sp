@@ -28,7 +28,8 @@ vb0      b0_in    vss    0
 rb0      b0_in    b0     1k
 
 * loop filter resistance
-vctl     vctrl_in vss    0.9
+.param tune=0.9 channel_fit=1
+vctl     vctrl_in vss    {tune}
 rctl     vctrl_in vctrl  10k
 
 * ------------------------------------------------------------------------------

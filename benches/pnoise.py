@@ -66,14 +66,16 @@ environment, ngspice = runner("pnoise")
 # Decks
 # ------------------------------------------------------------------------------
 
-def preamble(title, tune=0.9, band=4):
+def preamble(title, tune=0.9, band=4, fit=0):
+    """Deck head; fit chooses the varactor channels' fit, 0 small-signal for
+    the noise and AC runs, 1 transient."""
     return "\n".join([
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'circuits/nattankvco.spice'}",
         f".include {ROOT / 'benches/harness.spice'}",
-        f".param band={band} tune={tune}",
+        f".param band={band} tune={tune} channel_fit={fit}",
         "vsupply supply 0 {vdd}",
         "vpd     pdlow  0 0",
         "xvco    supply pdlow harness",
@@ -130,7 +132,7 @@ echo "coil_rp_ohm = $&rp"
 
 
 def transient_deck(name, injection="", tune=0.9, stop=STOP):
-    return preamble(f"pnoise bench: {name} transient", tune) + f"""
+    return preamble(f"pnoise bench: {name} transient", tune, fit=1) + f"""
 * same start kick in every run, so the runs differ only by the injections
 ikick xvco.xdut.tankn xvco.xdut.tankp pwl(0 0 0.5n 0 0.6n 100u 0.8n 100u 0.9n 0)
 {injection}

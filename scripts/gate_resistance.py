@@ -6,16 +6,17 @@ and the kit's quasi-static models both leave out: each MOS's gate poly and
 poly contacts in series with its gate, and each varactor's channel in series
 with its joined source and drain. Sizes and contacts are read from the drawn
 devices, sheet and contact resistance from Magic's technology file, and the
-channel's conductance from the kit's own models. Every resistor is a plain
-element, so it makes thermal noise, and carries expressions of the kit's
-corner parameters, so its value follows the simulated corner."""
+channel from the fit of channel_fit.py against the kit's non-quasi-static
+model. Every resistor is a plain element, so it makes thermal noise, and
+carries expressions of the kit's corner parameters, so its value follows the
+simulated corner; a channel's also follows the deck parameters tune (the
+vctrl source) and channel_fit (0 small-signal, 1 transient)."""
 
 import argparse
+import json
 import math
 import re
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,11 +35,15 @@ POLY_NOMINAL    = 48.2      # Ohm per square, sw_rp1 at the typical corner
 CONTACT_NOMINAL = 145.0     # Ohm, sw_rcp1 at the typical corner
 OXIDE           = "sw_tox_lv_corner"
 
-# Fully inverted varactor: source and drain at the top of the vctrl window,
-# the gate at the bias block's vvar and the well on the corner's supply.
-INVERSION = {"sd": 1.5, "gate": 0.12}
-PROCESSES = {"tt": ("nom", 1.8), "ss": ("high", 1.62), "ff": ("low", 1.98)}
+PROCESSES    = ("tt", "ss", "ff")
 TEMPERATURES = (-40.0, 27.0, 85.0)
+FITS         = ("small_signal", "transient")
+TUNE         = "tune"
+SELECTOR     = "channel_fit"
+
+# A channel's value at 27 C divides its temperature terms, so it is held
+# just above zero where the fit gives none.
+FLOOR = 1e-3        # Ohm a finger
 
 
 class AnnotationError(ValueError):
@@ -192,15 +197,99 @@ def contact_resistance(cuts, fingers, per_cut):
     return per_cut / (cuts * fingers)
 
 
-def channel_resistance(width, length, fingers, strength):
-    """Distributed channel of n fingers fed from source and drain, with
-    strength mu Cox Vov (A/V) at full inversion."""
-    return length / (12 * width * fingers * strength)
+# ------------------------------------------------------------------------------
+# Channel expressions
+# ------------------------------------------------------------------------------
+
+def temperature_terms(values):
+    """c0, c1 and c2 of c0 + c1 dT + c2 dT^2 about 27 C through the three
+    temperatures' values."""
+    (t1, r1), (t0, r0), (t2, r2) = sorted(values.items())
+    if t0 != 27.0:
+        raise AnnotationError("temperatures must hold 27 C between two others")
+    d1, d2 = t1 - t0, t2 - t0
+    c2 = ((r2 - r0) / d2 - (r1 - r0) / d1) / (d2 - d1)
+    c1 = (r1 - r0) / d1 - c2 * d1
+    return r0, c1, c2
 
 
-# ------------------------------------------------------------------------------
-# Channel conductance from the kit's models
-# ------------------------------------------------------------------------------
+def piecewise(knots, values):
+    """Expression of the line through (knot, value) points in tune, flat
+    beyond the first and last knots."""
+    if len(knots) != len(values) or len(knots) < 2:
+        raise AnnotationError("a table needs a value at each of two or more points")
+    if any(b <= a for a, b in zip(knots, knots[1:])):
+        raise AnnotationError("table points do not rise")
+    slopes = [(values[i + 1] - values[i]) / (knots[i + 1] - knots[i])
+              for i in range(len(knots) - 1)]
+    last = knots[-1]
+    terms = [f"{values[0]:.6g}"]
+    for i, slope in enumerate(slopes):
+        change = slope - (slopes[i - 1] if i else 0.0)
+        if change:
+            terms.append(f"{change:+.6g}*min(max({TUNE}-{knots[i]:g},0),{last - knots[i]:.6g})")
+    return "(" + "".join(terms) + ")"
+
+
+def channel_terms(fits, knots, oxide, fingers):
+    """value, scale, tc1 and tc2 of a channel of n parallel fingers whose
+    per-finger resistance is given by fit, then by 'process celsius', over
+    the knots.
+
+    The value at each corner is exact at the knots and linear in tune
+    between them. Processes are told apart by the kit's thin oxide, which
+    the corner's header sets; temperature goes through tc1 and tc2, since a
+    resistor whose value names the temperature makes no noise in ngspice.
+    """
+    for fit in FITS:
+        if fit not in fits:
+            raise AnnotationError(f"no {fit} fit")
+        for process in PROCESSES:
+            for celsius in TEMPERATURES:
+                row = fits[fit].get(f"{process} {celsius:g}")
+                if row is None:
+                    raise AnnotationError(f"no {fit} fit at {process} {celsius:g} C")
+                if len(row) != len(knots) or not all(math.isfinite(value) and value >= 0
+                                                     for value in row):
+                    raise AnnotationError(f"the {fit} fit at {process} {celsius:g} C has "
+                                          f"{len(row)} points for {len(knots)} in the window, "
+                                          "or a value that is not a resistance")
+
+    variable = f"{OXIDE}*1e9"
+    value = max(max(fits["small_signal"][f"tt {27:g}"]), FLOOR) / fingers
+    selected = {}
+    for fit in FITS:
+        terms = {0: [], 1: [], 2: []}
+        for process in PROCESSES:
+            rows = [[max(resistance, FLOOR) / fingers
+                     for resistance in fits[fit][f"{process} {celsius:g}"]]
+                    for celsius in TEMPERATURES]
+            columns = [temperature_terms(dict(zip(TEMPERATURES, column)))
+                       for column in zip(*rows)]
+            for order in terms:
+                terms[order].append(piecewise(knots, [column[order] for column in columns]))
+        combined = {}
+        for order, expressions in terms.items():
+            parts = []
+            for i, process in enumerate(PROCESSES):
+                others = [other for other in PROCESSES if other != process]
+                factors = "*".join(
+                    f"({variable}-{oxide[other] * 1e9:.6g})/"
+                    f"({(oxide[process] - oxide[other]) * 1e9:.6g})" for other in others)
+                parts.append(f"{expressions[i]}*{factors}")
+            combined[order] = "(" + "+".join(parts) + ")"
+        selected[fit] = (f"{combined[0]}/{value:.6g}", f"{combined[1]}/{combined[0]}",
+                         f"{combined[2]}/{combined[0]}")
+    scale, tc1, tc2 = (f"({SELECTOR}>0.5?{selected['transient'][k]}:{selected['small_signal'][k]})"
+                       for k in range(3))
+    return value, scale, tc1, tc2
+
+
+def oxide_by_process(kit):
+    models = Path(kit) / "continuous"
+    return {process: _kit_parameter(models / f"parameters_fet_{process}.spice", OXIDE)
+            for process in PROCESSES}
+
 
 def _kit_parameter(path, name):
     match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}}",
@@ -208,95 +297,6 @@ def _kit_parameter(path, name):
     if not match:
         raise AnnotationError(f"{path} does not set {name}")
     return float(match.group(1)) + float(match.group(2))
-
-
-def channel_conductances(geometries, kit):
-    """Per-finger channel conductance at full inversion of each (model,
-    finger w, l), by process and temperature, and each process's oxide."""
-    models = Path(kit) / "continuous"
-    table, oxide = {}, {}
-    for process, (passive, supply) in PROCESSES.items():
-        oxide[process] = _kit_parameter(models / f"parameters_fet_{process}.spice", OXIDE)
-        devices = "\n".join(f"x{i} sd gate sd well {model} w={width} l={length} nf=1"
-                            for i, (model, width, length) in enumerate(geometries))
-        probes = "\n".join(f'let g{i} = @m.x{i}.m{model}[gds]\necho "gds {i} $temperature $&g{i}"'
-                           for i, (model, _, _) in enumerate(geometries))
-        runs = "\n".join(f"option temp={celsius:g}\nset temperature = {celsius:g}\nop\n{probes}\n"
-                         "destroy all" for celsius in TEMPERATURES)
-        deck = f"""channel conductance at full inversion, {process}
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {models}/parameters_fet_{process}.spice
-.include {models}/parameters_res_{passive}.spice
-.include {models}/parameters_cap_{passive}.spice
-.include {models}/models_global.spice
-.include {models}/models_fet.spice
-vsd   sd   0 {INVERSION['sd']}
-vgate gate 0 {INVERSION['gate']}
-vwell well 0 {supply}
-{devices}
-.control
-set num_threads=1
-{runs}
-.endc
-.end
-"""
-        with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / "channel.sp").write_text(deck)
-            result = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder,
-                                    capture_output=True, text=True)
-        found = {}
-        for line in result.stdout.splitlines():
-            fields = line.split()
-            if len(fields) == 4 and fields[0] == "gds":
-                found[(int(fields[1]), float(fields[2]))] = float(fields[3])
-        expected = {(i, celsius) for i in range(len(geometries)) for celsius in TEMPERATURES}
-        if result.returncode != 0 or set(found) != expected:
-            raise AnnotationError(f"ngspice gave no channel conductance at {process}:\n"
-                                  + (result.stdout + result.stderr)[-2000:])
-        for (i, celsius), conductance in found.items():
-            if not conductance > 0:
-                raise AnnotationError(f"{geometries[i][0]} channel conductance {conductance} "
-                                      f"at {process} {celsius} C")
-            table[(geometries[i], process, celsius)] = conductance
-    return table, oxide
-
-
-def lagrange(points, variable):
-    """Expression of the parabola through three (x, y) points in variable."""
-    terms = []
-    for i, (xi, yi) in enumerate(points):
-        factors = [f"({variable}-{xj:.6g})/({xi - xj:.6g})" for j, (xj, _) in enumerate(points) if j != i]
-        terms.append(f"{yi:.6g}*" + "*".join(factors))
-    return "(" + "+".join(terms) + ")"
-
-
-def temperature_fit(values):
-    """tc1 and tc2 about 27 C through the three temperatures' values."""
-    (t1, r1), (t0, r0), (t2, r2) = sorted(values.items())
-    if t0 != 27.0:
-        raise AnnotationError("temperatures must hold 27 C between two others")
-    a1, a2 = r1 / r0 - 1, r2 / r0 - 1
-    d1, d2 = t1 - t0, t2 - t0
-    tc2 = (a2 / d2 - a1 / d1) / (d2 - d1)
-    tc1 = a1 / d1 - tc2 * d1
-    return tc1, tc2
-
-
-def channel_expressions(resistances, oxide):
-    """Typical value and the scale, tc1 and tc2 expressions of a channel
-    resistance given by process and temperature. The processes are told apart
-    by the kit's thin oxide, which the corner's header sets."""
-    typical = resistances[("tt", 27.0)]
-    variable = f"{OXIDE}*1e9"
-    scales, first, second = [], [], []
-    for process in PROCESSES:
-        by_temperature = {celsius: resistances[(process, celsius)] for celsius in TEMPERATURES}
-        tc1, tc2 = temperature_fit(by_temperature)
-        x = oxide[process] * 1e9
-        scales.append((x, by_temperature[27.0] / typical))
-        first.append((x, tc1))
-        second.append((x, tc2))
-    return typical, lagrange(scales, variable), lagrange(first, variable), lagrange(second, variable)
 
 
 # ------------------------------------------------------------------------------
@@ -313,10 +313,10 @@ class Added:
     detail: str
 
 
-def annotate(text, layout, technology, conductance=None):
+def annotate(text, layout, technology, channel=None):
     """The merged netlist with gate and channel resistors added, and the list
-    of what was added. conductance(model, w, l) gives the typical per-finger
-    conductance and the channel's corner expressions of a varactor."""
+    of what was added. channel(name, fingers) gives a varactor's value,
+    scale, tc1, tc2 and a description."""
     lines, added, nets = [], [], set()
     devices = []
     for line in logical_lines(text):
@@ -366,16 +366,13 @@ def annotate(text, layout, technology, conductance=None):
 
         varactor = drain == source and gate != drain
         if varactor:
-            if conductance is None:
-                raise AnnotationError(f"{name} is a varactor and no channel conductance is given")
-            finger_conductance, scale, tc1, tc2 = conductance(model, width, length)
-            channel = channel_resistance(width, length, fingers,
-                                         finger_conductance * length / width)
+            if channel is None:
+                raise AnnotationError(f"{name} is a varactor and no channel fit is given")
+            value, scale, tc1, tc2, detail = channel(name, fingers)
             inner = f"{name}_channel"
-            lines.append(f"Rchannel_{name} {drain} {inner} {channel:.6g} "
+            lines.append(f"Rchannel_{name} {drain} {inner} {value:.6g} "
                          f"scale={{{scale}}} tc1={{{tc1}}} tc2={{{tc2}}}")
-            added.append(Added(name, model, "channel", drain, channel,
-                               f"{fingers} fingers, {finger_conductance * 1e3:.4g} mS each"))
+            added.append(Added(name, model, "channel", drain, value, detail))
             drain = source = inner
 
         sizes = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
@@ -385,30 +382,27 @@ def annotate(text, layout, technology, conductance=None):
     return "\n".join(lines) + "\n", added
 
 
-def channel_lookup(text, kit):
-    """conductance(model, w, l) for every varactor geometry of the netlist."""
-    geometries = []
-    for line in logical_lines(text):
-        device = parse_mos(line)
-        if device and device[1][0] == device[1][2] != device[1][1]:
-            parameters = device[3]
-            if "nf" not in parameters:
-                raise AnnotationError(f"MOS without nf: {line.strip()}")
-            geometry = (device[2], round(parameters["w"] / parameters["nf"], 4),
-                        round(parameters["l"], 4))
-            if geometry not in geometries:
-                geometries.append(geometry)
-    if not geometries:
-        return None
-    table, oxide = channel_conductances(geometries, kit)
+def channel_lookup(tables, oxide):
+    """channel(name, fingers) of every varactor in the channel fit's tables."""
+    by_device = {}
+    for entry in tables["classes"]:
+        for name in entry["devices"]:
+            by_device[name] = entry
 
-    def conductance(model, width, length):
-        geometry = (model, round(width, 4), round(length, 4))
-        resistances = {(process, celsius): 1 / table[(geometry, process, celsius)]
-                       for process in PROCESSES for celsius in TEMPERATURES}
-        _, scale, tc1, tc2 = channel_expressions(resistances, oxide)
-        return table[(geometry, "tt", 27.0)], scale, tc1, tc2
-    return conductance
+    def channel(name, fingers):
+        entry = by_device.get(name)
+        if entry is None:
+            raise AnnotationError(f"the channel fit holds no varactor {name}")
+        if entry["devices"][name]["fingers"] != fingers:
+            raise AnnotationError(f"{name} has {fingers} fingers, and the channel fit "
+                                  f"{entry['devices'][name]['fingers']}")
+        value, scale, tc1, tc2 = channel_terms(entry["fits"], entry["window"], oxide, fingers)
+        worst = max(entry["fits"]["transient"]["tt 27"])
+        return value, scale, tc1, tc2, (
+            f"{fingers} fingers, at tt {value * fingers:.4g} Ohm a finger small-signal at its "
+            f"highest, {worst:.4g} Ohm transient at its highest, gate level "
+            f"{entry['levels']['tt 27']:.4g} V")
+    return channel
 
 
 # ------------------------------------------------------------------------------
@@ -422,13 +416,16 @@ def main(argv=None):
     parser.add_argument("--layout", required=True, help="folder of the drawn core's cells")
     parser.add_argument("--technology", required=True, help="Magic's technology file")
     parser.add_argument("--kit", required=True, help="the kit's combined model folder")
+    parser.add_argument("--channel", required=True, help="tables of the channel fit")
     arguments = parser.parse_args(argv)
     try:
         text = Path(arguments.source).read_text()
         technology = read_technology(Path(arguments.technology).read_text())
         layout = read_layout(arguments.layout, technology)
-        annotated, added = annotate(text, layout, technology, channel_lookup(text, arguments.kit))
-    except (OSError, AnnotationError, MergeError) as error:
+        tables = json.loads(Path(arguments.channel).read_text())
+        channel = channel_lookup(tables, oxide_by_process(arguments.kit))
+        annotated, added = annotate(text, layout, technology, channel)
+    except (OSError, ValueError, KeyError, AnnotationError, MergeError) as error:
         print(f"gate_resistance: {error}", file=sys.stderr)
         return 1
 

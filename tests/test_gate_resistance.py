@@ -4,6 +4,7 @@
 
 import importlib.util
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -56,11 +57,6 @@ def test_poly_from_one_end():
 def test_contacts_in_parallel():
     # one cut at each end of 6 fingers: 152 / 12
     assert gate_resistance.contact_resistance(2, 6, 152) == pytest.approx(12.667, abs=1e-3)
-
-
-def test_channel():
-    # L / (12 W n mu Cox Vov) with 6.9e-5 A/V: 0.35 / (12 * 50 * 6 * 6.9e-5)
-    assert gate_resistance.channel_resistance(50, 0.35, 6, 6.9e-5) == pytest.approx(1.4090, abs=1e-4)
 
 
 def test_cut_count():
@@ -146,9 +142,9 @@ C0 tankp vss 12.5f
 """
 
 
-def conductance(model, width, length):
-    assert (model, width, length) == ("sky130_fd_pr__pfet_01v8", 4.0, 0.35)
-    return 2e-3, "1", "0.001", "0"
+def channel(name, fingers):
+    assert (name, fingers) == ("X1", 6)
+    return 7.5, "(1+tune)", "0.001", "0", "6 fingers"
 
 
 def resistor(text, name):
@@ -157,7 +153,7 @@ def resistor(text, name):
 
 
 def test_merged_devices_annotated():
-    text, added = gate_resistance.annotate(NETLIST, LAYOUT, TECHNOLOGY, conductance)
+    text, added = gate_resistance.annotate(NETLIST, LAYOUT, TECHNOLOGY, channel)
 
     # varactor: 6 fingers of 4 um by 0.35 um from both ends, one cut an end
     gate = resistor(text, "Rgate_X1")
@@ -166,10 +162,11 @@ def test_merged_devices_annotated():
     assert float(gate[3]) == pytest.approx(poly + 152 / 12, rel=1e-5)
     assert "sw_rp1" in gate[4] and "sw_rcp1" in gate[4] and "tc1rsgpu" in gate[5]
 
-    # its channel: 1 / (12 * 6 * 2 mS), joining source and drain
-    channel = resistor(text, "Rchannel_X1")
-    assert channel[1:3] == ["vctrl", "X1_channel"]
-    assert float(channel[3]) == pytest.approx(1 / (12 * 6 * 2e-3), rel=1e-5)
+    # its channel, as the fit gives it, joining source and drain
+    line = resistor(text, "Rchannel_X1")
+    assert line[1:3] == ["vctrl", "X1_channel"]
+    assert float(line[3]) == pytest.approx(7.5)
+    assert line[4:] == ["scale={(1+tune)}", "tc1={0.001}", "tc2={0}"]
     assert resistor(text, "X1")[1:6] == ["X1_channel", "X1_gate", "X1_channel", "vdd",
                                          "sky130_fd_pr__pfet_01v8"]
 
@@ -183,7 +180,7 @@ def test_merged_devices_annotated():
 
 
 def test_scale_expression_is_one_at_typical():
-    text, _ = gate_resistance.annotate(NETLIST, LAYOUT, TECHNOLOGY, conductance)
+    text, _ = gate_resistance.annotate(NETLIST, LAYOUT, TECHNOLOGY, channel)
     scale = resistor(text, "Rgate_X1")[4]
     expression = scale.removeprefix("scale={").removesuffix("}")
     assert eval(expression, {"sw_rp1": 48.2, "sw_rcp1": 145.0}) == pytest.approx(1, rel=1e-5)
@@ -201,47 +198,144 @@ def test_scale_expression_is_one_at_typical():
 ])
 def test_device_without_sizes_fails(line):
     with pytest.raises(gate_resistance.AnnotationError):
-        gate_resistance.annotate(line + "\n", LAYOUT, TECHNOLOGY, conductance)
+        gate_resistance.annotate(line + "\n", LAYOUT, TECHNOLOGY, channel)
 
 
 def test_device_with_no_drawing_fails():
     with pytest.raises(gate_resistance.AnnotationError, match="no drawn device"):
         gate_resistance.annotate("X3 a b c d sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1\n",
-                                 LAYOUT, TECHNOLOGY, conductance)
+                                 LAYOUT, TECHNOLOGY, channel)
 
 
 def test_inner_net_taken_fails():
     with pytest.raises(gate_resistance.AnnotationError, match="already exists"):
         gate_resistance.annotate(NETLIST.replace("C0 tankp", "C0 X2_gate"),
-                                 LAYOUT, TECHNOLOGY, conductance)
+                                 LAYOUT, TECHNOLOGY, channel)
 
 
-def test_varactor_without_channel_figures_fails():
+def test_varactor_without_channel_fit_fails():
     with pytest.raises(gate_resistance.AnnotationError, match="varactor"):
         gate_resistance.annotate(NETLIST, LAYOUT, TECHNOLOGY, None)
 
 
 # ------------------------------------------------------------------------------
-# Corner expressions
+# Channel expressions
 # ------------------------------------------------------------------------------
 
-def test_temperature_fit_recovers_coefficients():
-    tc1, tc2 = 2e-3, -3e-6
-    values = {celsius: 10 * (1 + tc1 * (celsius - 27) + tc2 * (celsius - 27) ** 2)
+OXIDE = {"tt": 4.148e-9, "ss": 4.3e-9, "ff": 4.0e-9}
+KNOTS = [0.3, 0.7, 1.1, 1.5]
+FACTORS = {"tt": 1.0, "ss": 1.3, "ff": 0.8}
+SLOPES = {"tt": 2e-3, "ss": 3e-3, "ff": 1e-3}
+SHAPE = {"small_signal": [40.0, 400.0, 100.0, 10.0], "transient": [60.0, 900.0, 50.0, 12.0]}
+
+
+def known_fits():
+    """Per-finger tables whose value at every corner is known: a shape over
+    tune, a factor by process and a linear temperature slope."""
+    return {fit: {f"{process} {celsius:g}": [value * FACTORS[process]
+                                             * (1 + SLOPES[process] * (celsius - 27))
+                                             for value in shape]
+                  for process in FACTORS for celsius in (-40.0, 27.0, 85.0)}
+            for fit, shape in SHAPE.items()}
+
+
+def expected(fit, process, celsius, tune, fingers):
+    shape = SHAPE[fit]
+    value = float(__import__("numpy").interp(tune, KNOTS, shape))
+    return value * FACTORS[process] * (1 + SLOPES[process] * (celsius - 27)) / fingers
+
+
+def simulated(terms, process, celsius, tune, fit, tmp_path):
+    """The channel resistor as ngspice evaluates it."""
+    value, scale, tc1, tc2 = terms
+    deck = (f"channel resistor\n.param sw_tox_lv_corner={OXIDE[process]:.6g}\n"
+            f".param tune={tune} channel_fit={fit}\n.temp {celsius:g}\n"
+            f"r1 a 0 {value:.6g} scale={{{scale}}} tc1={{{tc1}}} tc2={{{tc2}}}\n"
+            "i1 0 a 1\n.control\nop\nlet r = v(a)\necho \"resistance $&r\"\n.endc\n.end\n")
+    (tmp_path / "channel.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=60)
+    found = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("resistance ")]
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    return float(found[0])
+
+
+def test_temperature_terms_recover_coefficients():
+    c0, c1, c2 = 10.0, 0.02, -3e-5
+    values = {celsius: c0 + c1 * (celsius - 27) + c2 * (celsius - 27) ** 2
               for celsius in (-40.0, 27.0, 85.0)}
-    assert gate_resistance.temperature_fit(values) == pytest.approx((tc1, tc2), rel=1e-6)
+    assert gate_resistance.temperature_terms(values) == pytest.approx((c0, c1, c2), rel=1e-6)
 
 
-def test_channel_expressions_meet_every_process():
-    oxide = {"tt": 4.148e-9, "ss": 4.3e-9, "ff": 4.0e-9}
-    factors = {"tt": 1.0, "ss": 1.3, "ff": 0.8}
-    slopes = {"tt": 2e-3, "ss": 3e-3, "ff": 1e-3}
-    resistances = {(process, celsius): 5 * factors[process] * (1 + slopes[process] * (celsius - 27))
-                   for process in factors for celsius in (-40.0, 27.0, 85.0)}
-    typical, scale, tc1, tc2 = gate_resistance.channel_expressions(resistances, oxide)
-    assert typical == pytest.approx(5)
-    for process in factors:
-        names = {"sw_tox_lv_corner": oxide[process]}
-        assert eval(scale, names) == pytest.approx(factors[process], rel=1e-5)
-        assert eval(tc1, names) == pytest.approx(slopes[process], rel=1e-4)
-        assert eval(tc2, names) == pytest.approx(0, abs=1e-9)
+def test_piecewise_line_between_points():
+    expression = gate_resistance.piecewise([0.3, 0.5, 1.5], [10.0, 30.0, 20.0])
+    for tune, value in ((0.1, 10.0), (0.3, 10.0), (0.4, 20.0), (0.5, 30.0), (1.0, 25.0),
+                        (1.5, 20.0), (1.8, 20.0)):
+        python = expression.replace("min(", "_min(").replace("max(", "_max(")
+        assert eval(python, {"tune": tune, "_min": min, "_max": max}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("process, celsius", [("tt", 27.0), ("ss", 85.0), ("ss", -40.0),
+                                              ("ff", 85.0)])
+@pytest.mark.parametrize("fit, selector", [("small_signal", 0), ("transient", 1)])
+def test_channel_at_corners_and_between_points(process, celsius, fit, selector, tmp_path):
+    terms = gate_resistance.channel_terms(known_fits(), KNOTS, OXIDE, 6)
+    for tune in (0.3, 0.5, 0.9, 1.5):
+        assert simulated(terms, process, celsius, tune, selector, tmp_path) == pytest.approx(
+            expected(fit, process, celsius, tune, 6), rel=2e-3)
+
+
+def test_channel_fits_are_not_swapped(tmp_path):
+    terms = gate_resistance.channel_terms(known_fits(), KNOTS, OXIDE, 1)
+    small = simulated(terms, "tt", 27.0, 0.7, 0, tmp_path)
+    large = simulated(terms, "tt", 27.0, 0.7, 1, tmp_path)
+    assert (small, large) == pytest.approx((400.0, 900.0), rel=2e-3)
+
+
+def test_missing_point_fails():
+    fits = known_fits()
+    fits["transient"]["ss 85"] = fits["transient"]["ss 85"][:-1]
+    with pytest.raises(gate_resistance.AnnotationError, match="points"):
+        gate_resistance.channel_terms(fits, KNOTS, OXIDE, 6)
+
+
+def test_missing_corner_fails():
+    fits = known_fits()
+    del fits["small_signal"]["ff -40"]
+    with pytest.raises(gate_resistance.AnnotationError, match="ff -40"):
+        gate_resistance.channel_terms(fits, KNOTS, OXIDE, 6)
+
+
+def test_missing_fit_fails():
+    fits = known_fits()
+    del fits["transient"]
+    with pytest.raises(gate_resistance.AnnotationError, match="no transient fit"):
+        gate_resistance.channel_terms(fits, KNOTS, OXIDE, 6)
+
+
+def test_negative_resistance_fails():
+    fits = known_fits()
+    fits["small_signal"]["tt 27"][1] = -5.0
+    with pytest.raises(gate_resistance.AnnotationError, match="not a resistance"):
+        gate_resistance.channel_terms(fits, KNOTS, OXIDE, 6)
+
+
+def tables():
+    return {"classes": [{"devices": {"X1": {"gate": "gatep", "fingers": 6}},
+                         "window": KNOTS, "fits": known_fits(),
+                         "levels": {"tt 27": 0.12}}]}
+
+
+def test_lookup_divides_by_fingers():
+    value, scale, *_ = gate_resistance.channel_lookup(tables(), OXIDE)("X1", 6)
+    assert value == pytest.approx(400.0 / 6)
+
+
+def test_lookup_of_unfitted_device_fails():
+    with pytest.raises(gate_resistance.AnnotationError, match="no varactor X2"):
+        gate_resistance.channel_lookup(tables(), OXIDE)("X2", 6)
+
+
+def test_lookup_with_other_finger_count_fails():
+    with pytest.raises(gate_resistance.AnnotationError, match="fingers"):
+        gate_resistance.channel_lookup(tables(), OXIDE)("X1", 4)
