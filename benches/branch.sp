@@ -1,9 +1,9 @@
-varactor bench: C-V and Q of a varactor branch and bank bit 0
+branch bench: C-V and Q of a varactor branch and bank bit 0
 * ------------------------------------------------------------------------------
-* varactor.sp   small-signal C-V and Q of the tank's parts
+* branch.sp   small-signal C-V and Q of the tank's parts
 * ------------------------------------------------------------------------------
 
-.param tune=0.9 bit=0
+.param tune=0.9 bit=0 channel_fit=0
 
 * ------------------------------------------------------------------------------
 * Supply and bias

@@ -63,8 +63,8 @@ about 12 uA into a 9.1 kOhm poly resistor, 0.12 V at tt.
 2 Varactor branch and bank bit
 ==============================
 
-The varactor bench (``signoff sim signoff/nattankvco.toml varactor --corner
-CORNER``) drives tankp at 2.44 GHz with every other tank pin on a source, and
+The branch bench (``signoff sim signoff/nattankvco.toml branch --corner
+CORNER``, named the varactor bench when these figures were taken) drives tankp at 2.44 GHz with every other tank pin on a source, and
 reads one varactor branch as the tank node sees it, the coupling MIM
 included. It steps vctrl from 0.3 to 1.5 V with the gate at the corner's own
 vvar from the bias block. The figures are small-signal and from the

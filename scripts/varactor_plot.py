@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # varactor_plot.py   varactor branch C-V at three corners
 # ------------------------------------------------------------------------------
-"""Reads the run logs of the varactor bench and plots the branch's C-V curve
+"""Reads the run logs of the branch bench and plots the branch's C-V curve
 at each corner into one PNG, for doc/tank.rst. Each argument is CORNER=LOG, as
-signoff sim leaves it (build/.../spec/varactor/CORNER/run.log)."""
+signoff sim leaves it (build/.../spec/branch/CORNER/run.log)."""
 
 import argparse
 import math
@@ -14,7 +14,7 @@ VCTRL = [round(0.3 + 0.1 * step, 1) for step in range(13)]    # V
 
 
 def read_curve(path):
-    """Capacitance (fF) and Q by vctrl from one varactor bench log."""
+    """Capacitance (fF) and Q by vctrl from one branch bench log."""
     curve = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if not line.startswith("cv "):
