@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kicked import (GAIN_RANGE, GATE_RETRY_MV, KICK, KICK_SOURCE, STARTS, TD, TUNE_GAIN,
-                    measured_run, reruns)
+                    reruns)
 from measure import tuning
 from spice import runner
 
@@ -46,6 +46,13 @@ KICK_END   = 0.3e-9                  # s
 KICK_SPAN  = 0.5e-9                  # s
 KICK_RANGE = (0.25 * KICK, 2 * KICK)  # A
 
+# The kick lands near the amplitude that the points before settled at, and a
+# live tank kicked above its own amplitude falls only to it. A run whose
+# amplitude falls by more than half over the window is therefore taken as a
+# tank that dies out, since its kicked ringing can still cross zero to the end.
+DEAD_DRIFT = -50.0                   # %
+END_SPAN   = 1e-9                    # s, where a dead point's leftover is read
+
 BUFFER_FIGURES = ("buffer_gate_v", "buffer_tail_vds_v")
 
 
@@ -77,28 +84,81 @@ def prediction(index):
 
 def run_block(index, band, level):
     """One run of a point, with its shifts, misses and amplitude drift, and
-    what its kick gave against where it settled."""
-    return "alterparam kick = $kick\n" + measured_run(CYCLES, STOP) + f"""let shiftleft[{index}] = meanleft - $startleft
+    what its kick gave against where it settled. A run whose tank stops
+    crossing zero or dies out marks its point dead."""
+    window = f"td={TD * 1e9:g}n"
+    kick_window = f"from={KICK_END * 1e9:g}n to={(KICK_END + KICK_SPAN) * 1e9:g}n"
+    end_window = f"from={(STOP - END_SPAN) * 1e9:g}n to={STOP * 1e9:g}n"
+    if prediction(index) is None:
+        carried = f"let settled[{index}] = kicked"
+    else:
+        carried = (f"let settled[{index}] = guesssettled\n"
+                   f"let kickgain[{index}] = guesskickgain")
+    return f"""alterparam kick = $kick
+alterparam gateleft = $startleft
+alterparam gateright = $startright
+alterparam tunestart = $starttune
+reset
+tran 2p {STOP * 1e9:g}n
+let tank = v(xvco.xdut.tankp) - v(xvco.xdut.tankn)
+let tries[{index}] = tries[{index}] + 1
+meas tran kickhigh max tank {kick_window}
+meas tran kicklow min tank {kick_window}
+let kicked = (kickhigh - kicklow) / 2
+let kickgain[{index}] = kicked / $kick
+
+* A failed meas leaves its vector as it was, so each crossing starts below
+* zero and counts only if its measure overwrote it.
+let first = -1
+let early = -1
+let late = -1
+let last = -1
+meas tran first when tank=0 rise=1 {window}
+meas tran early when tank=0 rise={HEAD + 1} {window}
+meas tran late when tank=0 rise={CYCLES + 1 - HEAD} {window}
+meas tran last when tank=0 rise={CYCLES + 1} {window}
+let crossings = (first gt 0) + (early gt 0) + (late gt 0) + (last gt 0)
+let alive = 0
+
+if crossings = 4
+set first = $&first
+set early = $&early
+set late = $&late
+set last = $&last
+meas tran meanleft avg v(xvco.xdut.xcore.gatep) from=$first to=$last
+meas tran meanright avg v(xvco.xdut.xcore.gaten) from=$first to=$last
+meas tran meantune avg v(xvco.vctrl) from=$first to=$last
+let shiftleft[{index}] = meanleft - $startleft
 let shiftright[{index}] = meanright - $startright
 let shifttune[{index}] = meantune - $starttune
 let gateoffset = 1000 * max(abs(meanleft - $vvar), abs(meanright - $vvar))
 let tuneoffset = 1000 * (meantune - {level})
 let miss = max(gateoffset / {GATE_RETRY_MV}, abs(tuneoffset) / {TUNE_RETRY_MV})
-let tries[{index}] = tries[{index}] + 1
-meas tran kickhigh max tank from={KICK_END * 1e9:g}n to={(KICK_END + KICK_SPAN) * 1e9:g}n
-meas tran kicklow min tank from={KICK_END * 1e9:g}n to={(KICK_END + KICK_SPAN) * 1e9:g}n
-meas tran early when tank=0 rise={HEAD + 1} td={TD * 1e9:g}n
-meas tran late when tank=0 rise={CYCLES + 1 - HEAD} td={TD * 1e9:g}n
-set early = $&early
-set late = $&late
 meas tran headhigh max tank from=$first to=$early
 meas tran headlow min tank from=$first to=$early
 meas tran tailhigh max tank from=$late to=$last
 meas tran taillow min tank from=$late to=$last
 let drift = 100 * ((tailhigh - taillow) / (headhigh - headlow) - 1)
 let settled[{index}] = (tailhigh - taillow) / 2
-let kickgain[{index}] = (kickhigh - kicklow) / 2 / $kick
+let alive = drift gt {DEAD_DRIFT:g}
 echo "run {band} {level} $startleft $startright $starttune $&meanleft $&meanright $&meantune $kick"
+else
+echo "run {band} {level} $startleft $startright $starttune none none none $kick"
+end
+
+* A dead point takes its own prediction as its result, so that the points
+* after it predict as if it had not been run, and has no reruns.
+if alive = 0
+let dead[{index}] = 1
+let miss = 0
+let shiftleft[{index}] = guessleft
+let shiftright[{index}] = guessright
+let shifttune[{index}] = guesstune
+{carried}
+meas tran endhigh max tank {end_window}
+meas tran endlow min tank {end_window}
+let remaining = (endhigh - endlow) / 2
+end
 """
 
 
@@ -121,8 +181,10 @@ def point_block(index):
     else:
         for name in ("shiftleft", "shiftright", "shifttune"):
             lines.append(f"let guess{name[5:]} = {guess(name)}")
-        kick = f"({guess('settled')}) / ({guess('kickgain')})"
-        lines += [f"let kick = {clamp_kick(kick)}", "set kick = $&kick"]
+        lines += [f"let guesssettled = {guess('settled')}",
+                  f"let guesskickgain = {guess('kickgain')}",
+                  f"let kick = {clamp_kick('guesssettled / guesskickgain')}",
+                  "set kick = $&kick"]
     lines += ["let startleft = $vvar - guessleft",
               "let startright = $vvar - guessright",
               f"let starttune = {level} - guesstune",
@@ -135,7 +197,8 @@ def point_block(index):
     # the last secant found at this vctrl, since the gain changes with vctrl
     # far more than with the band.
     lines += reruns(index, run_block(index, band, level), gain=f"tunegain[{step}]")
-    lines += [f"if tries[{index}] > 1",
+    lines += [f"if dead[{index}] = 0",
+              f"if tries[{index}] > 1",
               "let delta = $starttune - $laststart",
               "if abs(delta) > 1e-3",
               f"let tunegain[{step}] = max(min((meantune - $lastmean) / delta, "
@@ -159,6 +222,12 @@ def point_block(index):
               f"let runs = tries[{index}]",
               f'echo "point {band} {level} $&frequency $&peak $&swing $&gateoffset '
               '$&tuneoffset $&vgspeak $&drift $&runs"',
+              "else",
+              "",
+              "* no oscillation, with the amplitude after the kick and at the end",
+              f"let runs = tries[{index}]",
+              f'echo "point {band} {level} none $&kicked $&remaining $&runs"',
+              "end",
               "destroy all", ""]
     return "\n".join(lines)
 
@@ -174,7 +243,7 @@ def deck():
 .include {ROOT / 'circuits/nattankvco.spice'}
 .include {ROOT / 'benches/harness.spice'}
 
-.param band=4 tune=0.9 kick=0
+.param band=4 tune=0.9 kick=0 channel_fit=1
 .param gateleft=0.2 gateright=0.2 tunestart=0.9
 vsupply supply 0 {{vdd}}
 vpd     pdlow  0 0
@@ -207,6 +276,7 @@ let shifttune = vector({count}) * 0
 let tries = vector({count}) * 0
 let settled = vector({count}) * 0
 let kickgain = vector({count}) * 0
+let dead = vector({count}) * 0
 let tunegain = vector({LEVELS}) * 0 + {TUNE_GAIN:g}
 save v(xvco.xdut.tankp) v(xvco.xdut.tankn) v(xvco.outp) v(xvco.outn) v(xvco.vctrl)
 +    v(xvco.xdut.xcore.gatep) v(xvco.xdut.xcore.gaten)
@@ -233,7 +303,8 @@ def figure(output, name):
 
 
 def simulate(folder, deck_path):
-    """Runs the deck, and stops it at the first error or unsettled point."""
+    """Runs the deck, and stops it at the first ngspice error, after
+    printing the points run before it."""
     # run.log, the name that a deck bench's log had, for the datasheet plots
     log = folder / "run.log"
     watch = tuning.Watch()
@@ -242,16 +313,21 @@ def simulate(folder, deck_path):
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     lines = []
+    points = []
     with open(log, "w") as handle:
         for line in process.stdout:
             handle.write(line)
             lines.append(line)
             try:
-                watch.line(line)
+                point = watch.line(line)
             except tuning.TuningError as error:
                 process.kill()
                 process.wait()
+                if points:
+                    print("\n".join(tuning.point_lines(points)), flush=True)
                 raise SystemExit(f"tuning: {error}") from None
+            if point is not None:
+                points.append(point)
     status = process.wait()
     output = "".join(lines)
     if status != 0 or "tuning_done" not in output:

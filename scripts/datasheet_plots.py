@@ -45,6 +45,9 @@ def plot_tuning(logs, run, path):
     axes = np.atleast_1d(axes)
     for axis, (corner, log) in zip(axes, logs):
         points = tuning.read_points(Path(log).read_text())
+        missing = tuning.shortfall(points)
+        if missing:
+            raise SystemExit(f"datasheet_plots: {corner}: {missing}")
         for band in tuning.BANDS:
             row = [point for point in points if point.band == band]
             axis.plot([point.vctrl for point in row], [point.freq_mhz for point in row],

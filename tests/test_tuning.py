@@ -8,11 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from measure.tuning import TuningError, read_points, summarize
+from measure.tuning import TuningError, Watch, point_lines, read_points, status, summarize
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "tune_typical.log"
 EXTRACTED = ROOT / "tests" / "cases" / "tune_tt_extracted.log"
+DAMPED = ROOT / "tests" / "cases" / "tune_damped_crossings.log"
+TT_UNSETTLED = ROOT / "tests" / "cases" / "tune_tt_unsettled.log"
+SS_HOT_DEAD = ROOT / "tests" / "cases" / "tune_ss_hot_dead.log"
+
+# what ngspice prints for the tank crossings of a tank that has stopped ringing
+FAILED_CROSSINGS = ("Error: measure  late  when(WHEN) : out of interval\n"
+                    " meas tran late when tank=0 rise=16 td=5n failed!\n"
+                    "Error: measure  last  when(WHEN) : out of interval\n"
+                    " meas tran last when tank=0 rise=21 td=5n failed!")
 
 
 def typical():
@@ -31,6 +40,19 @@ def replace(text, prefix, line):
     assert len(index) == 1
     lines[index[0]] = line
     return "\n".join(lines) + "\n"
+
+
+def after(text, marker, line):
+    """Put line in text just after the line marker."""
+    lines = text.splitlines()
+    index = lines.index(marker)
+    return "\n".join(lines[:index + 1] + [line] + lines[index + 1:]) + "\n"
+
+
+def dead(text, band, vctrl, kicked=0.486, remaining=0.00315):
+    """Make a point of a log with begin lines one whose tank stopped crossing zero."""
+    text = after(text, f"begin {band} {vctrl}", FAILED_CROSSINGS)
+    return replace(text, f"point {band} {vctrl}", f"point {band} {vctrl} none {kicked} {remaining} 1")
 
 
 # ------------------------------------------------------------------------------
@@ -192,6 +214,121 @@ def test_reruns_are_counted():
 
 
 # ------------------------------------------------------------------------------
+# Points that have not settled
+# ------------------------------------------------------------------------------
+
+def test_point_without_oscillation_is_read_with_the_other_39():
+    good = read_points(EXTRACTED.read_text())
+    points = read_points(dead(EXTRACTED.read_text(), 6, 1.5))
+    assert (points[34].band, points[34].vctrl, points[34].runs) == (6, 1.5, 1)
+    assert not points[34].oscillates
+    assert points[34].freq_mhz is None
+    assert points[34].kicked_v == pytest.approx(0.486)
+    assert points[34].remaining_v == pytest.approx(0.00315)
+    assert status(points[34]) == "no oscillation: 486 mV after the kick, 3.15 mV at the end"
+    assert points[:34] + points[35:] == good[:34] + good[35:]
+
+
+def test_unsettled_point_is_read_with_its_figures():
+    text = replace(typical(), "point 0 0.9", point(0, 0.9, 2675.0, vpk=0.655, drift=-3.15, runs=3))
+    points = read_points(text)
+    good = read_points(typical())
+    assert status(points[2]) == "not settled: amplitude drift"
+    assert points[2].freq_mhz == pytest.approx(2675.0)
+    assert points[2].vpk_v == pytest.approx(0.655)
+    assert points[2].drift_pct == pytest.approx(-3.15)
+    assert points[2].runs == 3
+    assert points[:2] + points[3:] == good[:2] + good[3:]
+
+
+@pytest.mark.parametrize("gate, tune, drift, expected", [
+    (0.0, 0.0, 0.0, "settled"),
+    (10.0, -1.0, 1.0, "settled"),
+    (-10.0, 1.0, -1.0, "settled"),
+    (10.5, 0.0, 0.0, "not settled: gate offset"),
+    (-10.5, 0.0, 0.0, "not settled: gate offset"),
+    (0.0, -1.05, 0.0, "not settled: vctrl offset"),
+    (0.0, 1.05, 0.0, "not settled: vctrl offset"),
+    (0.0, 0.0, -1.2, "not settled: amplitude drift"),
+    (0.0, 0.0, 1.2, "not settled: amplitude drift"),
+    (-12.5, 0.0, 3.0, "not settled: gate offset, amplitude drift"),
+    (4.0, 2.0, -60.0, "not settled: vctrl offset, amplitude drift"),
+])
+def test_status_names_each_reason(gate, tune, drift, expected):
+    text = replace(typical(), "point 3 0.9",
+                   point(3, 0.9, 2540.0, gate=gate, tune=tune, drift=drift))
+    assert status(read_points(text)[17]) == expected
+
+
+@pytest.mark.parametrize("case, settled, unsettled, without", [
+    (TT_UNSETTLED, 17, 9, 14),
+    (SS_HOT_DEAD, 2, 13, 25),
+])
+def test_real_runs_read_every_point(case, settled, unsettled, without):
+    # the bench at tt and ss_hot on a tank whose pair cannot hold vctrl 1.2
+    # and 1.5 V, where the kicked tank dies out but still crosses zero
+    points = read_points(case.read_text())
+    words = [status(point).split(":")[0] for point in points]
+    assert (words.count("settled"), words.count("not settled"), words.count("no oscillation")) \
+        == (settled, unsettled, without)
+    with pytest.raises(TuningError):
+        summarize(points)
+
+
+def test_real_run_points_keep_their_values():
+    points = read_points(TT_UNSETTLED.read_text())
+    assert points[0].freq_mhz == pytest.approx(2669.04)
+    assert points[2].drift_pct == pytest.approx(-3.59, abs=0.01)
+    assert status(points[2]) == "not settled: amplitude drift"
+    assert status(points[4]) == "no oscillation: 211 mV after the kick, 10.2 mV at the end"
+    assert points[39].kicked_v == pytest.approx(0.180039)
+    assert points[39].remaining_v == pytest.approx(0.00608887)
+    hot = read_points(SS_HOT_DEAD.read_text())
+    assert hot[4].remaining_v == pytest.approx(8.89784e-6)
+    assert status(hot[10]) == "settled"
+
+
+def test_summary_refuses_a_point_without_oscillation():
+    with pytest.raises(TuningError, match="band 6 vctrl 1.5: no oscillation"):
+        summarize(read_points(dead(EXTRACTED.read_text(), 6, 1.5)))
+
+
+def test_point_lines_are_a_table_without_figures():
+    lines = point_lines(read_points(dead(EXTRACTED.read_text(), 6, 1.5)))
+    assert len(lines) == 41
+    assert lines[0].split()[:2] == ["band", "vctrl"]
+    assert lines[1].split() == ["0", "0.3", "2670.91", "1.4898", "1239.0", "0.21", "-0.230",
+                                "0.7496", "+0.12", "1", "settled"]
+    assert lines[35].split()[:10] == ["6", "1.5"] + ["-"] * 7 + ["1"]
+    assert lines[35].endswith("no oscillation: 486 mV after the kick, 3.15 mV at the end")
+    assert not any("=" in line for line in lines)
+
+
+@pytest.mark.parametrize("line", [
+    "point 6 1.5 none",
+    "point 6 1.5 none 0.486 1",
+    "point 6 1.5 none 0.486 0.00315 1 1",
+    "point 6 1.5 none nan 0.00315 1",
+    "point 6 1.5 none 0.486 -0.00315 1",
+    "point 6 1.5 none 0.486 0.00315 0",
+    "point 6 1.5 none 0.486 x 1",
+    "point 6 1.5 2272.94 none 0.486 0.00315 1",
+    "point 6 none 0.486 0.00315 1",
+])
+def test_garbled_dead_line_fails(line):
+    text = after(EXTRACTED.read_text(), "begin 6 1.5", FAILED_CROSSINGS)
+    with pytest.raises(TuningError):
+        read_points(replace(text, "point 6 1.5", line))
+
+
+def test_missing_point_after_failed_crossings_fails():
+    text = dead(EXTRACTED.read_text(), 6, 1.5)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("point 6 1.5"))
+    with pytest.raises(TuningError, match=r"1 tuning points missing \(band 6 vctrl 1.5\)"):
+        read_points(text)
+
+
+# ------------------------------------------------------------------------------
 # Bad logs
 # ------------------------------------------------------------------------------
 
@@ -247,13 +384,6 @@ def test_empty_log_fails():
 # ngspice errors
 # ------------------------------------------------------------------------------
 
-def after(text, marker, line):
-    """Put line in text just after the line marker."""
-    lines = text.splitlines()
-    index = lines.index(marker)
-    return "\n".join(lines[:index + 1] + [line] + lines[index + 1:]) + "\n"
-
-
 @pytest.mark.parametrize("band, vctrl, line", [
     (7, 1.5, "Error: measure  last  when(WHEN) : out of interval"),
     (2, 0.6, " meas tran peak max tank from=5.2e-09 to=1.7e-08 failed!"),
@@ -266,10 +396,56 @@ def test_ngspice_error_fails_its_point(band, vctrl, line):
         read_points(text)
 
 
-def test_missing_crossings_read_as_no_oscillation():
-    text = after(EXTRACTED.read_text(), "begin 6 1.5",
-                 "Error: measure  last  when(WHEN) : out of interval")
-    with pytest.raises(TuningError, match="band 6 vctrl 1.5: .* so no oscillation"):
+@pytest.mark.parametrize("line", [
+    "Error: measure  last  when(WHEN) : out of interval",
+    " meas tran first when tank=0 rise=1 td=5n failed!",
+])
+def test_figures_after_a_failed_crossing_fail(line):
+    # the crossing's measure kept an old value, so the point's figures are stale
+    text = after(EXTRACTED.read_text(), "begin 6 1.5", line)
+    with pytest.raises(TuningError, match="band 6 vctrl 1.5: the tank crossing failed"):
+        read_points(text)
+
+
+def test_failed_crossings_of_a_real_run_read_as_no_oscillation():
+    # bands 0 and 1 at tt, with the tank shunted by 2 Ohm at 0.6 V, where its
+    # ringing dies before the window and three crossings fail
+    watch = Watch()
+    points = [point for line in DAMPED.read_text().splitlines() if (point := watch.line(line))]
+    assert [(point.band, point.vctrl) for point in points] == [
+        (band, vctrl) for band in (0, 1) for vctrl in (0.3, 0.6, 0.9, 1.2, 1.5)]
+    assert [(point.band, point.vctrl) for point in points if not point.oscillates] == [
+        (0, 0.6), (0, 1.5), (1, 0.6), (1, 1.5)]
+    assert points[1].kicked_v == pytest.approx(0.554087e-3)
+    assert points[1].remaining_v == pytest.approx(1.12402e-10)
+    assert points[1].freq_mhz is None
+    assert points[2].freq_mhz == pytest.approx(2593.02)
+    assert points[2].runs == 4
+    with pytest.raises(TuningError, match="30 tuning points missing"):
+        read_points(DAMPED.read_text())
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran peak when tank=0 rise=3 td=5n failed!",
+    "Error: measure  lowleft  when(WHEN) : out of interval",
+    " meas tran last when out=0 rise=21 td=5n failed!",
+])
+def test_failed_measure_other_than_a_crossing_fails(line):
+    text = dead(EXTRACTED.read_text(), 6, 1.5)
+    text = after(text, "begin 6 1.5", line)
+    with pytest.raises(TuningError, match="band 6 vctrl 1.5"):
+        read_points(text)
+
+
+def test_failed_crossing_before_the_points_fails():
+    text = FAILED_CROSSINGS + "\n" + EXTRACTED.read_text()
+    with pytest.raises(TuningError, match="before the first point"):
+        read_points(text)
+
+
+def test_point_printed_inside_another_point_fails():
+    text = EXTRACTED.read_text().replace("begin 3 0.9", "begin 3 1.2", 1)
+    with pytest.raises(TuningError, match="point band 3 vctrl 0.9 printed inside band 3 vctrl 1.2"):
         read_points(text)
 
 
@@ -291,6 +467,7 @@ def run(path):
 def test_cli_figures():
     result = run(CASE)
     assert result.returncode == 0, result.stderr
+    assert sum(line.endswith("  settled") for line in result.stdout.splitlines()) == 40
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(values) == {"cover_margin_mhz", "cover_band", "vpk_min_v", "swing_min_mvpp",
                            "kvco_mhz_per_v", "vgs_peak_max_v", "fold_count", "span_min_mhz",
@@ -327,3 +504,24 @@ def test_cli_prints_no_figure_from_a_failed_run(tmp_path, text):
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert "band" in result.stderr
+
+
+def test_cli_prints_every_point_and_names_those_not_settled(tmp_path):
+    text = dead(EXTRACTED.read_text(), 6, 1.5)
+    text = replace(text, "point 2 0.6",
+                   "point 2 0.6 2560.08 1.40782 1223.67 0.6704 -0.3668 0.977004 -3.1 2")
+    log = tmp_path / "unsettled.log"
+    log.write_text(text)
+    result = run(log)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert len(lines) == 41
+    assert "=" not in result.stdout
+    assert lines[12].split()[:10] == ["2", "0.6", "2560.08", "1.4078", "1223.7", "0.67",
+                                      "-0.367", "0.9770", "-3.10", "2"]
+    assert lines[12].endswith("not settled: amplitude drift")
+    assert lines[35].endswith("no oscillation: 486 mV after the kick, 3.15 mV at the end")
+    assert sum(line.endswith("  settled") for line in lines) == 38
+    assert "2 of 40 points not settled, 1 of them without oscillation" in result.stderr
+    assert ("band 2 vctrl 0.6 (amplitude drift), band 6 vctrl 1.5 (no oscillation)"
+            in result.stderr)
