@@ -16,7 +16,8 @@ import pnoise as pnoise_bench
 from spice import runner
 
 BANDS  = range(8)
-LEVELS = (0.3, 1.5)                 # V, vctrl
+# The window's middle is where the varactors lose most.
+LEVELS = (0.3, 0.9, 1.2, 1.5)       # V, vctrl
 SWEEP  = (401, 1.5e9, 3.5e9)        # points, Hz, Hz: 5 MHz steps over every band
 
 PORTS = netlist.CorePorts(
