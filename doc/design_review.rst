@@ -329,3 +329,73 @@ G4  The CPU budget does not close with four corners  medium    The bench plan re
     (about 125 CPU minutes of benches beside 23 of             each line with its measured CPU
     fixed work)
 ==  ===============================================  ========  ===============================================  ===============================================
+
+
+13 Review of the annotated benches
+----------------------------------
+
+The benches on the extraction with gate resistance were reviewed with runs
+of one varactor finger of the kit's model, quasi-static and with BSIM4's
+non-quasi-static switches on in a copy of the kit's subcircuit, against the
+annotation. The fixes of this step make the benches see the channel's loss
+over the tuning window. The tank itself is not changed, so every row that it
+misses stands in the pending list with its figure. The figures below are from
+``signoff sim`` of each bench named, on the extracted core at the four locked
+corners. The table below lists each finding and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+H1  The annotation takes each varactor's channel at  high      The channel is fitted in make extract to one     tests/test_channel_fit.py (a linear R-C of
+    full inversion, where an inversion-mode                    finger of the kit's model with acnqsmod and      known loss in both fits);
+    varactor's Q is highest; with the kit's                    trnqsmod on, at every 0.05 V of Vctrl, at its    tests/test_gate_resistance.py (corners, points
+    non-quasi-static switches on, the whole                    own gate level, at three processes and three     between, a missing point, corner or fit);
+    oscillator at tt runs 25 % lower in amplitude              temperatures, small-signal and in a transient    varactor bench at the four corners (loss error
+    and 0.99 % higher in frequency                             (scripts/channel_fit.py); its value follows      51.16 to 4391.01 %, pending as
+                                                               tune and channel_fit; a varactor bench compares  varactor_channel_fit); osc bench at tt 0.352 V
+                                                               every device with the switched model. The tank   and 2443.1 MHz against 0.429 V and 2431.7 MHz
+                                                               is the next step's
+H2  The tuning bench stops at the first unsettled    medium    Every point is run and printed with its          tests/test_tuning.py; tuning bench at the four
+    point, so no tuning row has a figure and a                 settling; an unsettled or dead point is printed  corners (23 of 40 points unsettled at tt, 15 at
+    redesign has no table                                      as such, the bench gives no figure and fails     ss_cold, 38 at ss_hot, 28 at ff_hot, every one
+                                                               its rows                                         printed)
+H3  The margin bench reads Vctrl 0.3 and 1.5 V       medium    The margin bench reads 0.3, 0.9, 1.2 and 1.5 V   margin bench at the four corners (0.637 to
+    only, while the varactors lose most in the                 in every band with the small-signal fit          0.923, least in band 7 at 1.5 V; every band at
+    window's middle                                                                                             0.9 V under 0.84 at ss_hot); pending as
+                                                                                                                startup_margin
+H4  The channel's corner scaling is a quadratic      low       Left as it is while the locked corners are tt,   tests/test_gate_resistance.py names the corners
+    over the kit's oxide corner parameter, which               ss and ff; temperature goes through tc1 and tc2  it covers (tt 27 C, ss -40 and 85 C, ff 85 C)
+    holds only at tt, ss and ff                                fitted at -40, 27 and 85 C
+==  ===============================================  ========  ===============================================  ===============================================
+
+14 Review of the plan after the annotated benches
+-------------------------------------------------
+
+The plan revised for finding H1 was read, with the specification and the
+review of the annotated benches alone, by a reviewer who had no part in it.
+J4 is fixed in the benches of this step. J1 to J3 and J5 belong to the
+tank's redesign and the reset's step that follow, and say so. The table below lists each finding and what covers it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+J1  The tank-loss budget lets the joint tail case    high      Tank loss taken from the joint case: at least    the tank's redesign, the next step; pending as
+    at ss_hot in band 7 at 1.5 V break the power               216 Ohm there, a tail of at most 6.1 mA and a    amplitude_budget and coil_loss_share
+    row                                                        buffer of 0.6 mA
+J2  Most of the varactor geometry window fails the   medium    Fingers of about 2 um at L 0.15 um; the Q        the varactor bench now gives that Q at the four
+    Q budget; a 4 x 0.15 um finger's whole Q is                budget is the switched model's small-signal      corners (0.547 to 0.793 on the present 50 um
+    about 37 at tt                                             loss with the gate network                       fingers, pending as varactor_q_inversion and
+                                                                                                                varactor_q_worst); the fingers are the next
+                                                                                                                step's
+J3  Grouped gates raise the bias resistors' phase    medium    Each group's gate network at most -124 dBc/Hz    the next step's, with the groups; the tank has
+    noise to about -113 dBc/Hz at 300 MHz/V                    at the channel's Kvco, from that group's own     one gate level a side today
+                                                               df/dV
+J4  One channel resistance against Vctrl from one    high      Each class of finger and gate levels is fitted   tests/test_channel_fit.py;
+    finger in one transient is wrong for a grouped             at its own levels, in a small-signal and a       tests/test_gate_resistance.py (the fits not
+    tank and for the AC runs                                   transient fit, and the deck parameter            swapped); varactor bench at the four corners,
+                                                               channel_fit chooses the fit                      every device at its own level
+J5  The gate reset ends with the wake pulse while    high      The gate reset released on its own delay, about  the reset's step after the redesign; pending as
+    the tap still falls, so the gates sit 0.8 to               170 to 180 ns after enable                       wake_frequency and reset_switch_leakage
+    2.5 % off in frequency at 200 ns
+==  ===============================================  ========  ===============================================  ===============================================
+

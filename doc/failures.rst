@@ -674,3 +674,40 @@ varactor fingers, a pair that keeps its gate resistance within 2 % of the
 tank's loss and a tail sized for ss_hot are the redesign's, and every row
 that the present tank misses stands in the pending list with its figure.
 
+
+
+26 Channel loss in the transition that the annotation hid
+---------------------------------------------------------
+
+Seen in: the review of the annotated benches (finding H1), then ``make
+extract`` and ``signoff sim signoff/nattankvco.toml BENCH --corner CORNER``
+of the varactor, margin, osc, tuning and pnoise benches on the extraction
+whose channel follows Vctrl, at the four locked corners.
+
+Cause: the annotation took each varactor's channel at full inversion, 1.4
+and 4.2 Ohm a device at tt, where an inversion-mode varactor loses least. One
+finger of the kit's model with BSIM4's non-quasi-static switches on shows its
+largest loss in the C-V transition, which at L 0.35 um exceeds what a series
+resistance can give: small-signal, the standard device's 50 um finger needs
+1865 Ohm at 0.9 V at tt against 24 Ohm at 1.5 V, and the low-threshold
+device's loss is out of reach from 0.3 to 0.65 V. With the fitted channel the
+osc bench at tt gives 0.352 V at 2443.1 MHz, against 0.429 V at 2431.7 MHz
+on the full-inversion annotation, and the coil carries 27.2 % of the running
+tank's conductance, against 33.4 %. The tuning bench, now running every
+point, finds 14 of its 40 points without oscillation at tt and 25 at ss_hot.
+In depletion the switched model's transient capacitance is up to 14 times
+under its own small-signal value and the quasi-static model's (8.3 times at
+tt), so there the
+varactor bench's transient loss error reaches 350.64 % at tt and 4391.01 %
+at ss_cold: the two models of the kit disagree about the charge itself, and
+no series resistance can make the quasi-static finger lose less.
+
+Fix: ``scripts/channel_fit.py`` fits each varactor's channel to the
+switched model at its own gate level over the window at every process and
+temperature, small-signal and in a transient, and the varactor bench
+compares every device with the switched model and gives its whole Q. The
+tank is not changed in this step. Standard varactors at L 0.15 um in short
+fingers, whose transition loss (least Q 16.7 at tt, 14.5 at ss_hot for a
+finger of the switched model) lies within a series resistance's reach, are
+the redesign's; every row that the present tank misses stands in the
+pending list with its figure.

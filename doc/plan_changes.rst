@@ -228,3 +228,38 @@ margin from an AC run at the operating point in every band at vctrl 0.3 and
 1.5 V, in about 6 s a corner. The default make target draws and extracts the
 core only, because the osc bench at tt misses rows that stand in the pending
 list while the tank is unchanged.
+
+15 Channel loss that follows Vctrl
+----------------------------------
+
+The plan's annotation took each varactor's channel at full inversion, where
+an inversion-mode varactor loses least. ``scripts/channel_fit.py`` now fits
+the channel in ``make extract``. Each varactor class, a finger geometry with
+its gate levels at every corner, is fitted at every 0.05 V of Vctrl from 0.3
+to 1.5 V at the processes tt, ss and ff and at -40, 27 and 85 C, against one
+finger of the kit's own model with ``acnqsmod=1 trnqsmod=1``, with its gate
+at its level from an operating point of the whole oscillator and the well on
+the process's supply. The small-signal fit matches the real part of the gate
+admittance at 2.44 GHz. The transient fit matches the mean power with the
+gate driven by a sine about its level at 0.1, 0.2, 0.3 and 0.4 V peak, at
+the swing where the switched finger's Q is least. A series resistance cannot
+lose more than a channel Q of 1 gives, so where the switched finger loses
+more the fit takes the resistance of the most loss and ``make extract``
+names the points. On the present tank these are the low-threshold devices
+from 0.3 to 0.65 V and the standard ones from 0.9 to 1.15 V at tt.
+
+The deck parameter ``channel_fit`` chooses the fit, 0 for AC and noise runs
+and 1 for transients, and every deck that holds the core sets it with
+``tune``. The value, ``scale``, ``tc1`` and ``tc2`` of the channel resistor
+stay in the form that signoff's pex check reads, a plain number with
+expressions, so the annotated extraction still passes LVS and pex.
+
+A varactor bench (``benches/varactor.py``) compares one finger of every
+varactor device, annotated, with the switched finger at its own gate level
+over the window and halfway between the fit's points, small-signal and in a
+transient, and gives the whole Q of the switched finger with its gate
+resistance. The earlier deck of the same name, which reads the C-V of one
+varactor branch as the tank node sees it and bank bit 0, is now the branch
+bench. The margin bench reads Vctrl 0.3, 0.9, 1.2 and 1.5 V in every band,
+and the tuning bench runs every point whatever happens at another and prints
+each with its settling.

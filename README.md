@@ -30,73 +30,87 @@ The table below gives each row's figure at the four locked corners, tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and
 ff_hot (ff, 1.98 V, 85 C), high-resistance passives at the two slow corners
 and low at ff_hot, and for the mismatch rows the worst of ten fixed-seed
-samples at tt. The figures were printed by `signoff run` in the run of
-`.ci/run` named in section 6. Every figure is from the extracted core with the
-coil model, the buffer and the bias block on their schematics, except coil_q
-(the coil model alone) and model_agreement (the real-number model against
-the extracted core's transistors). The extraction is Magic's netlist with its
-parallel fingers merged and each MOS's gate resistance and each varactor's
-channel added by `make extract`. signoff's own lines say "on the schematic"
-for these runs, because the coil, buffer and bias stay schematics; the core in
-every run is the project's extraction. "none" means that the bench gave no
-figure at that corner, and every row that is not met stands in
-`signoff/pending` with its reason. The phase noise is an estimate from .noise
-densities at the bias point and a 16-phase ISF from charge injection, which
-ignores cyclostationary noise.
+samples at tt. The figures were printed by `signoff sim` of each bench at
+each corner on the extraction of the commit that section 6's CI run names,
+and that CI run's `signoff run` gave the same verdict on every row. Every
+figure is from the extracted core with the coil model, the buffer and the
+bias block on their schematics, except coil_q (the coil model alone) and
+model_agreement (the real-number model against the extracted core's
+transistors). The extraction is Magic's netlist with its parallel fingers
+merged, each MOS's gate resistance added and each varactor's channel fitted
+over Vctrl by `make extract` (section 5). signoff's own lines say "on the
+schematic" for these runs, because the coil, buffer and bias stay
+schematics; the core in every run is the project's extraction. "none" means
+that the bench gave no figure at that corner, and every row that is not met
+stands in `signoff/pending` with its reason. The phase noise is an estimate
+from .noise densities at the bias point and a 16-phase ISF from charge
+injection, which ignores cyclostationary noise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical | 2400 to 2483.5 MHz at tt | 2431.7 MHz | | | | met |
-| function_corners | 2200 to 2700 MHz | 2431.7 MHz | 2365.8 MHz | none | none | pending, no oscillation at ss_hot and ff_hot |
-| band_coverage | margin at least 0 MHz | none | none | none | none | pending, the tuning bench stops at an unsettled point |
+| function_typical | 2400 to 2483.5 MHz at tt | 2443.1 MHz | | | | met |
+| function_corners | 2200 to 2700 MHz | 2443.1 MHz | 2371.5 MHz | none | none | pending, no oscillation at ss_hot and ff_hot |
+| band_coverage | margin at least 0 MHz | none | none | none | none | pending, unsettled tuning points at every corner |
 | amplitude | at least 0.7 V peak | none | none | none | none | pending, as band_coverage |
-| amplitude_mismatch | at least 0.7 V peak | 0.3966 V (sample 5) | | | | pending |
-| symmetry_duty | at most 2 % | 1.506 % (sample 5) | | | | met |
-| symmetry_amplitude | at most 5 % | 3.253 % (sample 9) | | | | met |
-| startup | at most 200 ns | none (0.429 V settled) | 54.52 ns | none | none | pending |
-| phase_noise_typical | at most -108 dBc/Hz at tt | -104.71 dBc/Hz | | | | pending |
-| phase_noise | at most -104 dBc/Hz | -104.71 dBc/Hz | -118.32 dBc/Hz | none | none | pending |
-| phase_noise_stretch | at most -114 dBc/Hz at tt | -104.71 dBc/Hz | | | | stretch, missed |
+| amplitude_mismatch | at least 0.7 V peak | 0.3332 V (sample 5) | | | | pending |
+| symmetry_duty | at most 2 % | 1.812 % (sample 5) | | | | met |
+| symmetry_amplitude | at most 5 % | 3.213 % (sample 9) | | | | met |
+| startup | at most 200 ns | none (0.352 V settled) | 54.63 ns | none | none | pending |
+| phase_noise_typical | at most -108 dBc/Hz at tt | -110.01 dBc/Hz | | | | met |
+| phase_noise | at most -104 dBc/Hz | -110.01 dBc/Hz | -117.51 dBc/Hz | none | none | pending |
+| phase_noise_stretch | at most -114 dBc/Hz at tt | -110.01 dBc/Hz | | | | stretch, missed |
 | buffer_swing | at least 300 mVpp | none | none | none | none | pending, as band_coverage |
 | power | at most 14 mW at tt | 10.47 mW | | | | met |
 | coil_q | 9.5 to 10.5 at tt | 9.99 | | | | met |
 | powerdown_current | at most 1 uA at 85 C | 0.0019 uA | 0.0013 uA | 0.0013 uA | 0.0034 uA | stretch, met |
-| model_agreement | at most 1 % | 0.1508 % | 0.2204 % | none | none | pending, no oscillation to fit at ss_hot and ff_hot |
-| core_amplitude | at least 0.7 V peak | 0.465 V | 0.796 V | 0 V | 0.0000017 V | pending (drawn core, DRC and LVS clean) |
+| model_agreement | at most 1 % | 0.3003 % | 0.3316 % | none | none | pending, no oscillation to fit at ss_hot and ff_hot |
+| core_amplitude | at least 0.7 V peak | 0.3774 V | 0.7715 V | 0 V | 2.1 nV | pending (drawn core, DRC and LVS clean) |
 | tuning_monotonic (project) | 0 folds | none | none | none | none | pending, as band_coverage |
 | varactor_gate_stress (project) | at most 1.98 V | none | none | none | none | pending, as band_coverage |
 | band_span (project) | at least 160 MHz | none | none | none | none | pending, as band_coverage |
 | band_coverage_margin (project) | at least 20 MHz | none | none | none | none | pending, as band_coverage |
 | kvco_channel (project) | at most 300 MHz/V | none | none | none | none | pending, as band_coverage |
-| wake_settling (project) | at most 3 % | 49.72 % | 3.204 % | none | none | pending |
-| wake_settling_mismatch (project) | at most 3 % | 53.48 % (sample 10) | | | | pending |
-| wake_frequency (project) | at most 0.1 % | 0.6276 % | 0.1117 % | none | none | pending |
-| wake_frequency_mismatch (project) | at most 0.1 % | 0.7067 % (sample 8) | | | | pending |
-| startup_margin (project) | gm Rp / 2 at least 2 | 0.881 | 0.923 | 0.637 | 0.843 | pending |
-| coil_loss_share (project) | at least 75 % | 33.4 % | 64.8 % | none | none | pending |
+| wake_settling (project) | at most 3 % | 49.22 % | 4.555 % | none | none | pending |
+| wake_settling_mismatch (project) | at most 3 % | 54.99 % (sample 2) | | | | pending |
+| wake_frequency (project) | at most 0.1 % | 0.1159 % | 0.1146 % | none | none | pending |
+| wake_frequency_mismatch (project) | at most 0.1 % | 0.1263 % (sample 7) | | | | pending |
+| startup_margin (project) | gm Rp / 2 at least 2 | 0.881 | 0.923 | 0.637 | 0.844 | pending |
+| coil_loss_share (project) | at least 75 % | 27.2 % | 63 % | none | none | pending |
+| varactor_channel_fit (project) | at most 20 % | 350.64 % | 4391.01 % | 60.28 % | 51.16 % | pending |
+| varactor_q_inversion (project) | at least 40 | 0.689 | 0.615 | 0.547 | 0.793 | pending |
+| varactor_q_worst (project) | at least 12 | 0.689 | 0.615 | 0.547 | 0.793 | pending |
+
+The tuning bench runs all 40 points at every corner and prints each with its
+settling. It gives no figure while any point is unsettled: at tt 23 points
+are unsettled, 14 of them without oscillation (every band at 1.5 V among
+them), at ss_cold 15 (5), at ss_hot 38 (25) and at ff_hot 28 (16).
 
 The tank was drawn and centred on an extraction without gate resistance,
 where every row but wake_frequency_mismatch was met at tt, ss_cold and
-ff_hot (CI on commit 1cf7c93). Its varactors' 50 um fingers carry 54 Ohm of
-gate poly and contacts a side, and its pair's fingers, contacted at one end
-each, 198.7 Ohm a device. With that resistance in the extraction the
-varactors' own Q at 2.44 GHz is 0.89 at tt (`signoff sim
-signoff/nattankvco.toml varactor --corner tt`, extracted core), the pair's
-small-signal margin gm Rp / 2 is under 1 at Vctrl 1.5 V in every band at
-every corner, and the oscillator runs at 0.43 V at tt and not at all at
-ss_hot and ff_hot at band 4 and 0.9 V. The redesign of the tank for these
-losses is the next step; the rows above are its starting point.
+ff_hot (CI on commit 1cf7c93). Its varactors are 50 um fingers at L 0.35 um,
+a low-threshold and a standard device on each gate, with 54 Ohm of gate poly
+and contacts a side. The pair's fingers, contacted at one end each, carry
+198.7 Ohm a device. The channel fit then adds the loss of the varactors'
+C-V transition, which the earlier annotation at full inversion hid: at tt
+the standard device's finger needs 1865 Ohm small-signal at 0.9 V against
+24 Ohm at 1.5 V, and at L 0.35 um the switched model's loss in the
+transition exceeds what a series resistance can give (design failures,
+section 26). With both, the oscillator runs at 0.352 V at tt (0.429 V on
+the full-inversion annotation) and not at all at ss_hot and ff_hot at band 4
+and 0.9 V, and the whole Q of one varactor finger is 0.55 to 0.79. The
+redesign of the tank for these losses is the next step; the rows above are
+its starting point. phase_noise_typical is met at tt with -110.01 dBc/Hz,
+against -104.71 on the full-inversion annotation; the cause of that change
+was not traced, and the phase-noise rows at the other corners stay pending.
 
-The planted faults were run by `signoff run` in the same CI run. None of the
+The planted faults were run by `signoff run` in the CI run. None of the
 three of the oscillator's configuration can be caught while the tank is
 unchanged, because each one's row already misses without it (model_agreement
 for bank_bit_order, wake_settling for boost_diode_units and startup for
 tail_filter_units), so all three stand in `signoff/pending`. On the
 extraction without gate resistance bank_bit_order was caught with 2.49 to
-2.85 % and boost_diode_units with 91 to 121 % (CI on commit 1cf7c93). In this
-run the slips still moved their rows, model_agreement to 2.7508 % at tt
-against 0.1508 % and wake_settling to 475.3 % against 49.72 %, each on the
-extracted core. pair_cross_via is caught by the core's LVS.
+2.85 % and boost_diode_units with 91 to 121 % (CI on commit 1cf7c93).
+pair_cross_via is caught by the core's LVS.
 
 The drawn core is 186.8 um by 232.3 um, 43392 um2 (core.area_um2 of the
 LVS), with 2113 fF of extracted wiring. With the coil and its fill keep-out
@@ -183,9 +197,9 @@ The folders are listed below.
 | circuits | one hand-written SPICE subcircuit a block: pair, tail, tank, buffer, bias, coil, core and the top level nattankvco |
 | layout | `core.tcl`, the Magic script that draws the core from the kit's device generators |
 | model | `nattankvco.sv`, the real-number SystemVerilog model; its self-checking testbench; the agreement testbench of the model bench; the fitted corners in `corners/` (generated by the model bench); its README |
-| benches | osc, tuning, margin, varactor, pnoise, pdown, coil, model and core benches, the kicked run that the tuning and model benches share, the synthesizer harness they share, the blocks and benches shared by every configuration (`benches.toml`) and the crossings configuration (`crossings.toml`) |
-| measure | measurement code: waveforms, start-up, wake-up, oscillation, tuning, the small-signal start-up margin, noise, the netlist roles of the noise sources, ISF, phase noise, the coil reduction and the model fit |
-| scripts | the merge of extracted fingers, the gate and channel resistance of the extraction, the corner sweeps, the tail sweep, the varactor plot, the layout picture and the datasheet's plots |
+| benches | osc, tuning, margin, varactor, branch, pnoise, pdown, coil, model and core benches, the kicked run that the tuning and model benches share, the synthesizer harness they share, the blocks and benches shared by every configuration (`benches.toml`) and the crossings configuration (`crossings.toml`) |
+| measure | measurement code: waveforms, start-up, wake-up, oscillation, tuning, the small-signal start-up margin, the varactor finger comparison, noise, the netlist roles of the noise sources, ISF, phase noise, the coil reduction and the model fit |
+| scripts | the merge of extracted fingers, the channel fit, the gate and channel resistance of the extraction, the corner sweeps, the tail sweep, the varactor plot, the layout picture and the datasheet's plots |
 | tests | unit tests of the measurement code and scripts, their cases, and the planted faults |
 | signoff | configurations, locked limits and the pending list |
 | doc | the datasheet and its plots, coil derivation, tank, layout, crossings and mismatch records, plan changes, design review, design failures and the tail sweep |
@@ -204,20 +218,47 @@ instance each by `scripts/merge_fingers.py`, then annotated by
 `scripts/gate_resistance.py`, named by the core's `extracted` key, so signoff
 holds it to the schematic and to Magic's capacitance.
 
-The kit's MOS models hold no gate resistance and the extraction is
-capacitance only, so the annotation adds, in series with each MOS's gate, its
-gate poly, rho W / (12 n L) for fingers contacted at both ends and
-rho W / (3 n L) for one end, and its poly contacts in parallel, and, in series
-with each varactor's joined source and drain, its channel, L / (12 W n mu Cox
-Vov) at full inversion. The contacted ends and the cuts of each finger are
-read from the drawn cells, rho (48.2 Ohm per square) and a contact's 152 Ohm
-from Magic's technology file, and mu Cox Vov from the kit's models at vctrl
-1.5 V with the gate at vvar. Each resistor is a plain element, so it makes
-thermal noise, and carries expressions of the kit's corner parameters (poly
-and contact sheet values, their temperature coefficients and the oxide), so
-its value follows the simulated corner. `make extract` writes every added
-resistor to `build/extracted/gate_resistance.log` and prints the largest of
-each model. The pnoise bench counts each resistor with its device.
+The kit's MOS models hold no gate resistance and are quasi-static, and the
+extraction is capacitance only, so the annotation adds, in series with each
+MOS's gate, its gate poly, rho W / (12 n L) for fingers contacted at both
+ends and rho W / (3 n L) for one end, and its poly contacts in parallel, and,
+in series with each varactor's joined source and drain, its channel. The
+contacted ends and the cuts of each finger are read from the drawn cells, and
+rho (48.2 Ohm per square) and a contact's 152 Ohm from Magic's technology
+file.
+
+A varactor's channel loses most in its C-V transition, where the kit's
+quasi-static model shows no loss at all, so the channel is fitted by
+`scripts/channel_fit.py` to one finger of the kit's own model with BSIM4's
+non-quasi-static switches turned on (`acnqsmod=1 trnqsmod=1` on the M line of
+a renamed copy of the kit's subcircuit, written from PDK_ROOT into
+`build/extracted/channel_fit/` at each build). Each varactor's gate is held
+at its own level, read from an operating point of the whole oscillator, and
+the fit is made at every 0.05 V of Vctrl from 0.3 to 1.5 V at the three
+processes and three temperatures (-40, 27 and 85 C), which hold the four
+locked corners, in two ways:
+
+| Fit | Made by | Used by |
+|---|---|---|
+| small-signal (`channel_fit=0`) | the series resistance whose gate admittance at 2.44 GHz has the switched finger's real part, from the finger's two-port y parameters | AC and noise runs: margin, the noise runs of osc, pnoise, model and core |
+| transient (`channel_fit=1`) | the series resistance that dissipates the switched finger's mean power with the gate driven by a 2.44 GHz sine about its level, at the swing of 0.1 to 0.4 V peak that gives the larger loss, from one run without and one with a first value | transients: osc, tuning, the injections of pnoise, model, core, pdown |
+
+Where the switched finger loses more than any series resistance can give,
+the fit takes the resistance of the most loss, and `make extract` names
+those points. The channel resistor's value is a plain number with `scale`,
+`tc1` and `tc2` expressions of the deck parameters `tune` (the vctrl source)
+and `channel_fit`, and of the kit's thin oxide, which tells the processes
+apart. The value at each process and temperature of the fit is exact at the
+fit's points and linear in Vctrl between them; temperature acts through
+`tc1` and `tc2`, because ngspice gives no noise to a resistor whose value
+names the temperature. Every deck that holds the core therefore sets `tune`
+and `channel_fit`, and a deck that leaves either out fails. The gate resistors
+follow the kit's poly and licon corner parameters in the same way. Every
+resistor is a plain element, so it makes thermal noise, and the pnoise bench
+counts each with its device. `make extract` writes the fit to
+`build/extracted/channel_fit.log` and every added resistor to
+`build/extracted/gate_resistance.log`, and prints the largest of each
+model.
 
 Two make targets run outside CI on the extracted core and record their results,
 failures included: `make crossings` runs the pdown, osc and tuning benches at
