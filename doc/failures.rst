@@ -682,7 +682,8 @@ that the present tank misses stands in the pending list with its figure.
 Seen in: the review of the annotated benches (finding H1), then ``make
 extract`` and ``signoff sim signoff/nattankvco.toml BENCH --corner CORNER``
 of the varactor, margin, osc, tuning and pnoise benches on the extraction
-whose channel follows Vctrl, at the four locked corners.
+whose channel follows Vctrl, at the four locked corners; ``signoff run`` in
+the CI run on commit 5d8e9bb gave the same figures.
 
 Cause: the annotation took each varactor's channel at full inversion, 1.4
 and 4.2 Ohm a device at tt, where an inversion-mode varactor loses least. One

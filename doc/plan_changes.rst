@@ -246,7 +246,9 @@ the swing where the switched finger's Q is least. A series resistance cannot
 lose more than a channel Q of 1 gives, so where the switched finger loses
 more the fit takes the resistance of the most loss and ``make extract``
 names the points. On the present tank these are the low-threshold devices
-from 0.3 to 0.65 V and the standard ones from 0.9 to 1.15 V at tt.
+from 0.3 to 0.65 V and the standard ones from 0.9 to 1.15 V at tt. The fit
+takes about 3.8 CPU minutes of the extraction, and the whole of CI 122.2 CPU
+minutes (CI on commit 5d8e9bb).
 
 The deck parameter ``channel_fit`` chooses the fit, 0 for AC and noise runs
 and 1 for transients, and every deck that holds the core sets it with

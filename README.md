@@ -107,10 +107,14 @@ The planted faults were run by `signoff run` in the CI run. None of the
 three of the oscillator's configuration can be caught while the tank is
 unchanged, because each one's row already misses without it (model_agreement
 for bank_bit_order, wake_settling for boost_diode_units and startup for
-tail_filter_units), so all three stand in `signoff/pending`. On the
-extraction without gate resistance bank_bit_order was caught with 2.49 to
-2.85 % and boost_diode_units with 91 to 121 % (CI on commit 1cf7c93).
-pair_cross_via is caught by the core's LVS.
+tail_filter_units), so all three stand in `signoff/pending`. The slips still
+move their rows in that run: bank_bit_order takes model_agreement to
+2.9588 % at tt and 3.0983 % at ss_cold (0.3003 and 0.3316 % without it), and
+boost_diode_units takes wake_settling to 598.6 % at tt and 166.5 % at
+ss_cold (49.22 and 4.555 % without it). On the extraction without gate
+resistance bank_bit_order was caught with 2.49 to 2.85 % and
+boost_diode_units with 91 to 121 % (CI on commit 1cf7c93). pair_cross_via
+is caught by the core's LVS.
 
 The drawn core is 186.8 um by 232.3 um, 43392 um2 (core.area_um2 of the
 LVS), with 2113 fF of extracted wiring. With the coil and its fill keep-out
@@ -269,50 +273,55 @@ the osc and tuning benches in ten samples at ss_cold and ff_hot and writes
 
 ## 6 CI time
 
-The run of `.ci/run` on a clean clone of commit 923d495, with 8 cores, an
-empty HOME and nothing else running, took 970 s of wall time (16 min 10 s) and
-81.8 min of CPU (user and system), and exited 0. A machine of 2 cores
-takes at least half of that CPU time in wall time, so CI must stay within
-150 CPU minutes to end within 120 minutes there.
+The run of `.ci/run` on a clean clone of commit 5d8e9bb, with 8 cores, an
+empty HOME and nothing else running, took 1364 s of wall time (22 min 44 s)
+and 122.2 min of CPU (user and system), and exited 0: 391 unit tests passed,
+the model's testbench passed, and both configurations ended SIGNOFF OPEN,
+every failure on the pending list. A machine of 2 cores takes at least half
+of that CPU time in wall time, so CI must stay within 150 CPU minutes to end
+within 120 minutes there.
 
 The table below gives every line of that run with the CPU of one run, from
 `/usr/bin/time` around `signoff sim CONFIG BENCH --corner CORNER --samples 0`
-on the same netlists, four runs side by side (the mismatch samples from one
-`signoff sim` of the osc bench with ten samples, five at a time). A fault's
-reruns are counted with the CPU of the unfaulted runs. A run whose core does
-not oscillate stops early, so several lines are short only while the tank is
-unchanged; the last column gives the budget for a tank that oscillates at
-every corner, from the same benches on the extraction without gate
-resistance (osc 202 to 220 s, tuning 158 to 168 s, pnoise 219 s, model 112 to
-175 s a run).
+on the same netlists, four runs at a time beside a `signoff sim` of the osc
+bench with ten samples, four at a time, which gives the samples' line. A
+fault's reruns are counted with the CPU of the unfaulted runs. The tuning
+bench now runs every point whatever the others do, so its line no longer
+depends on whether the tank oscillates; the osc, pnoise and model runs still
+stop early at ss_hot and ff_hot, where the present core does not oscillate,
+and would take about as long as at tt there (osc 190 to 232 s, pnoise 182 to
+231 s, model 137 to 160 s), about 6 CPU minutes more in all with the faults.
 
-| Line | Runs | CPU a run (s) | CPU (min) | Budget (min) |
-|---|---|---|---|---|
-| osc at the four corners | 4 | 163, 197, 146, 143 | 10.8 | 14.7 |
-| osc, mismatch samples at tt | 10 | 153 | 25.5 | 36.7 |
-| osc for the fault boost_diode_units | 4 | as osc | 10.8 | 14.7 |
-| tuning | 4 | 34, 40, 10, 44 (each stops at an unsettled point) | 2.1 | 11.2 |
-| pnoise | 4 | 179, 232, 77, 152 | 10.7 | 14.6 |
-| model | 4 | 127, 163, 116, 129 | 8.9 | 11.7 |
-| model for the fault bank_bit_order, after `make extract` | 4 | as model | 9.0 | 11.8 |
-| margin | 4 | 5.8, 6.1, 4.9, 5.3 | 0.4 | 0.4 |
-| pdown and coil | 4 and 1 | 3.7 to 4.4, 1.3 | 0.3 | 0.3 |
-| fault tail_filter_units | 0 | signoff refuses the patched extraction before any run | 0 | 0 |
-| core bench (`nattankvco_core`) | 4 | 42, 44, 37, 39 | 2.7 | 2.7 |
-| DRC, LVS, extraction and the fault pair_cross_via | | under 30 s in all | 0.5 | 0.5 |
-| unit tests, model lint and testbench, layout and extraction | | 24, 11 and 10 | 0.8 | 0.8 |
-| all lines | | | 82.5 | 130.1 |
+| Line | Runs | CPU a run (s) | CPU (min) |
+|---|---|---|---|
+| osc at the four corners | 4 | 190, 232, 186, 205 | 13.6 |
+| osc, mismatch samples at tt | 10 | 190 | 31.7 |
+| osc for the fault boost_diode_units | 4 | as osc | 13.6 |
+| tuning | 4 | 214, 219, 194, 225 | 14.2 |
+| pnoise | 4 | 182, 231, 87, 186 | 11.4 |
+| model | 4 | 137, 160, 125, 156 | 9.6 |
+| model for the fault bank_bit_order, after `make extract` | 4 | as model, and 230 for the extraction | 13.4 |
+| varactor | 4 | 35, 32, 33, 33 | 2.2 |
+| margin | 4 | 10.6, 10.6, 10.1, 11.9 | 0.7 |
+| pdown and coil | 4 and 1 | 5.2 to 6.2, 1.8 | 0.4 |
+| fault tail_filter_units | 0 | signoff refuses the patched extraction before any run | 0 |
+| core bench (`nattankvco_core`) | 4 | 47, 60, 45, 40 | 3.2 |
+| DRC, LVS, pex and the fault pair_cross_via | | under 30 s in all | 0.5 |
+| unit tests, model lint and testbench, layout | | 44, 13 and 1.5 | 1.0 |
+| extraction with the channel fit (`make extract`) | 1 | 230 | 3.8 |
+| all lines | | | 123.3 |
 
 The corners are tt, ss_cold, ss_hot and ff_hot in that order. The lines add
-up to 82.5 min against the 81.8 min that the whole run took, installs
-included, because one run's CPU time moves by about 10 % with the load
-beside it (pnoise at tt took 157 s alone and 179 s with three others). The
-budget leaves about 20 min of the 150 for the loop bench of the trim
-amplifier and the redesign's other runs. The osc bench
-runs its settled and start-up transients of 240 and 620 ns in every sample,
-because the wake-up rows compare a sample with itself, so its ten samples
-are the largest line. Each planted fault reruns its row's bench at every
-corner, and each is aimed at the bench that holds its row: boost_diode_units
-needs the osc bench's start-up run, and bank_bit_order the model bench, whose
-agreement is the model's own figure. The plan's budget of 3 CPU minutes for
-an osc run is not met at ss_cold (197 s), and stands in `signoff/pending`.
+up to 123.3 min against the 122.2 min that the whole run took, installs
+included, because one run's CPU time moves by a few per cent with the load
+beside it. The channel fit is most of the extraction's time: 9 processes and
+temperatures, each with an operating point of the oscillator, a small-signal
+run and two transients of every varactor class over the window. The osc
+bench runs its settled and start-up transients of 240 and 620 ns in every
+sample, because the wake-up rows compare a sample with itself, so its ten
+samples are the largest line. Each planted fault reruns its row's bench at
+every corner, and each is aimed at the bench that holds its row:
+boost_diode_units needs the osc bench's start-up run, and bank_bit_order the
+model bench, whose agreement is the model's own figure. The plan's budget of
+3 CPU minutes for an osc run is not met at ss_cold (232 s) and at ff_hot
+(205 s), and stands in `signoff/pending`.
