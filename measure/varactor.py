@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from merge_fingers import MergeError, parse_mos  # noqa: E402
+from merge_fingers import MergeError, logical_lines, parse_mos  # noqa: E402
 
 INVERSION = 1.5         # V, vctrl of full inversion
 
@@ -78,16 +78,6 @@ def _fit(small, transient):
 # ------------------------------------------------------------------------------
 # Annotated core
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
 
 def cell_lines(text, cell):
     """Logical lines inside .subckt cell, without the ruling lines."""

@@ -207,12 +207,16 @@ def fit_small_signal(y, target):
     return 0.5 * (low + high), False
 
 
+def finger_head(name, head, models):
+    """Title, corner, switched models and the well on the supply."""
+    return ([f"channel fit: {name}", head] + [f".include {path}" for path in models]
+            + ["vwell well 0 {vdd}"])
+
+
 def small_signal_deck(head, classes, models):
     """Two quasi-static copies (gate driven, then source and drain driven) and
     one switched copy of a finger of every class at every point."""
-    lines = ["channel fit: small-signal", head]
-    lines += [f".include {path}" for path in models]
-    lines.append("vwell well 0 {vdd}")
+    lines = finger_head("small-signal", head, models)
     probes = []
     for index, (finger, level) in enumerate(classes):
         size = f"w={finger.width:g} l={finger.length:g} nf=1"
@@ -270,9 +274,7 @@ def transient_deck(head, classes, models, resistances):
     period = 1 / FREQUENCY
     start, stop = (CYCLES - MEASURE) * period, CYCLES * period
     omega = 2 * math.pi * FREQUENCY
-    lines = ["channel fit: transient", head]
-    lines += [f".include {path}" for path in models]
-    lines.append("vwell well 0 {vdd}")
+    lines = finger_head("transient", head, models)
     probes = []
     for index, (finger, level) in enumerate(classes):
         size = f"w={finger.width:g} l={finger.length:g} nf=1"
