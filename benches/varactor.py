@@ -47,17 +47,10 @@ def gate_levels(folder, devices):
     gates = sorted({device.gate for device in devices})
     text = channel_fit.level_deck(f".include {environment('SIGNOFF_HEADER')}",
                                   environment("SIGNOFF_NETLIST"), TOPS, INSTANCE, gates)
-    output = ngspice(folder, "levels", text)
-    if "fit_done" not in output:
-        fail("the operating point run stopped early")
     try:
-        found = channel_fit.values(output, "level", 1)
-    except (channel_fit.FitError, ValueError) as error:
+        return channel_fit.read_levels(ngspice(folder, "levels", text), gates)
+    except channel_fit.FitError as error:
         fail(error)
-    missing = [gate for index, gate in enumerate(gates) if (index, 0) not in found]
-    if missing:
-        fail(f"no operating level for the gates {', '.join(missing)}")
-    return {gate: found[(index, 0)][0] for index, gate in enumerate(gates)}
 
 
 # ------------------------------------------------------------------------------

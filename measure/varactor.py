@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import channel_fit  # noqa: E402
 from merge_fingers import MergeError, logical_lines, parse_mos  # noqa: E402
 
 INVERSION = 1.5         # V, vctrl of full inversion
@@ -214,23 +215,10 @@ def transient_probe(device, point, pairs, level, frequency, start, stop):
 def read_rows(output, tag, devices, points, count):
     """Rows of count numbers after 'tag device point', one for every device
     and point, keyed by (device, point)."""
-    found = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if fields[:1] != [tag]:
-            continue
-        if len(fields) != 3 + count:
-            raise VaractorError(f"unparsed {tag} line: {line.strip()[:120]}")
-        try:
-            key = (int(fields[1]), int(fields[2]))
-            numbers = [float(field) for field in fields[3:]]
-        except ValueError:
-            raise VaractorError(f"unparsed {tag} line: {line.strip()[:120]}") from None
-        if not all(math.isfinite(number) for number in numbers):
-            raise VaractorError(f"value that is not finite: {line.strip()[:120]}")
-        if key in found:
-            raise VaractorError(f"{tag} line repeated for device {key[0]} point {key[1]}")
-        found[key] = numbers
+    try:
+        found = channel_fit.values(output, tag, count)
+    except channel_fit.FitError as error:
+        raise VaractorError(str(error)) from None
     missing = [(device, point) for device in range(devices) for point in range(points)
                if (device, point) not in found]
     if missing:

@@ -151,21 +151,24 @@ def run(folder, name, text):
 
 def values(output, tag, count):
     """Rows of count numbers after each line's tag word, by their first two
-    fields (class and point)."""
+    fields (class and point); a repeated pair fails."""
     found = {}
     for line in output.splitlines():
         fields = line.split()
         if fields[:1] != [tag]:
             continue
         if len(fields) != 3 + count:
-            raise FitError(f"unparsed {tag} line: {line.strip()}")
+            raise FitError(f"unparsed {tag} line: {line.strip()[:120]}")
         try:
+            key = (int(fields[1]), int(fields[2]))
             numbers = [float(field) for field in fields[3:]]
         except ValueError:
-            raise FitError(f"unparsed {tag} line: {line.strip()}") from None
+            raise FitError(f"unparsed {tag} line: {line.strip()[:120]}") from None
         if not all(math.isfinite(number) for number in numbers):
-            raise FitError(f"value that is not finite: {line.strip()}")
-        found[(int(fields[1]), int(fields[2]))] = numbers
+            raise FitError(f"value that is not finite: {line.strip()[:120]}")
+        if key in found:
+            raise FitError(f"{tag} line repeated for {key[0]} {key[1]}")
+        found[key] = numbers
     return found
 
 
@@ -421,11 +424,17 @@ def level_deck(head, netlist, tops, instance, gates):
 def gate_levels(folder, kit, process, celsius, netlist, tops, instance, gates):
     """Operating level of every varactor gate net in the whole oscillator."""
     text = level_deck(header(kit, process, celsius, full=True), netlist, tops, instance, gates)
-    output = run(folder, "levels", text)
+    return read_levels(run(folder, "levels", text), gates)
+
+
+def read_levels(output, gates):
+    """Level of each gate net from the output of level_deck."""
+    if "fit_done" not in output:
+        raise FitError("the operating point run stopped early")
     found = values(output, "level", 1)
     missing = [gate for index, gate in enumerate(gates) if (index, 0) not in found]
-    if missing or "fit_done" not in output:
-        raise FitError(f"no operating level at {process} {celsius:g} C for the gates {missing}")
+    if missing:
+        raise FitError(f"no operating level for the gates {', '.join(missing)}")
     return {gate: found[(index, 0)][0] for index, gate in enumerate(gates)}
 
 

@@ -180,3 +180,24 @@ def test_resistance_held_at_the_ceiling():
     ceilings = {(0, point): 2e-7 for point in range(len(channel_fit.WINDOW))}
     table = channel_fit.fit_transient(fake_runs((9, 20, 30, 15), (4e-7,) * 4), classes, ceilings)
     assert table[(0, 0)][0] == pytest.approx(2e-7)
+
+
+def test_garbled_point_number_fails():
+    with pytest.raises(channel_fit.FitError, match="unparsed"):
+        channel_fit.values("ac 0 one " + " ".join(["1"] * 10), "ac", 10)
+
+
+def test_repeated_point_fails():
+    line = "level 0 0 0.12\n"
+    with pytest.raises(channel_fit.FitError, match="repeated"):
+        channel_fit.values(line + line, "level", 1)
+
+
+def test_levels_of_every_gate():
+    output = "level 0 0 0.12\nlevel 1 0 0.34\nfit_done\n"
+    assert channel_fit.read_levels(output, ["gaten", "gatep"]) == {"gaten": 0.12, "gatep": 0.34}
+
+
+def test_missing_gate_level_fails():
+    with pytest.raises(channel_fit.FitError, match="gatep"):
+        channel_fit.read_levels("level 0 0 0.12\nfit_done\n", ["gaten", "gatep"])
