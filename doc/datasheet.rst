@@ -10,10 +10,13 @@ NatTankVCO datasheet
 =============
 
 NatTankVCO is a 2.4 GHz LC voltage-controlled oscillator hard block for the
-synthesizer of a short-range radio transceiver, in SKY130 at 1.8 V. It covers
-the 2400 to 2483.5 MHz channel in eight bands with Vctrl between 0.3 and 1.5 V
-at every corner, drives a divider's input gate with a differential clock of
-about 1 Vpp, and wakes from power-down within about 55 ns.
+synthesizer of a short-range radio transceiver, in SKY130 at 1.8 V. Its
+drawing without the gate resistance covers the 2400 to 2483.5 MHz channel in
+eight bands with Vctrl between 0.3 and 1.5 V at the three corners of section
+3, drives a divider's input gate with a differential clock of about 1 Vpp, and
+wakes from power-down within about 55 ns. With that resistance the block does
+not yet do so: it misses its start-up at tt and does not oscillate in band 4
+at Vctrl 0.9 V at ss_hot and ff_hot (section 3 and ``signoff/pending``).
 
 A cross-coupled NMOS pair restores the losses of a centre-tapped coil. A PMOS
 mirror feeds the coil's centre tap through an RC noise filter, which a wake
@@ -82,8 +85,10 @@ figures describe the drawing without its gate resistance, not the block.
 The runs behind the figures are listed below. Each ran on the extracted core
 (the merged extraction of the drawn core, ``make extract``) with the coil
 model, the buffer and the bias block attached, at commit e6a1a29, except the
-core's own sign-off, which ran on the same drawing at commit 07fac95. signoff
-calls these runs "schematic" because the coil, buffer and bias stay
+core's own sign-off, which ran on the same drawing at commit 07fac95, and the
+pd cases, which ran on the same drawing and circuits from transient decks
+that the project does not keep, since no bench of the project cycles pd.
+signoff calls these runs "schematic" because the coil, buffer and bias stay
 schematics; the core in each of them is the extraction.
 
 =========  ==========================================================================  ==========
@@ -100,6 +105,11 @@ model      ``signoff sim signoff/nattankvco.toml model --corner CORNER`` at each
 core       ``signoff run signoff/nattankvco_core.toml``                                  extracted
 coil       ``signoff sim signoff/nattankvco.toml coil`` at each corner (the coil         coil model
            document, section 2.6)
+pd cases   transients at tt in band 4 at Vctrl 0.9 V through 10 kOhm, with pd and the  extracted
+           band bits from standard-cell inverters and a divider gate on each output:
+           pd taken high in steady oscillation, high for 20 ns and for 1 us, held low
+           through a 20 ns vdd ramp, and held high through a 1 us ramp and then taken
+           low; and a run of 3 us after enable at reltol 1e-4
 =========  ==========================================================================  ==========
 
 4 Electrical characteristics
@@ -190,8 +200,10 @@ After pd falls, a wake pulse of about 60 ns bypasses the tail's noise filter
 and a boost diode charges the filter's capacitor, so the tail current rises
 within the pulse. The oscillation grows from noise inside the pulse, reaches
 90 % of its final amplitude about 48 ns after enable at tt, and lies within
-2 % of its settled amplitude from 100 ns after enable. The plot below is
-the corners run's start-up at tt.
+2 % of its settled amplitude from 100 ns after enable. These figures start
+from a settled power-down; a power-down shorter than the wake delay truncates
+the wake pulse (section 12). The plot below is the corners run's start-up at
+tt.
 
 .. image:: datasheet_startup.png
 
@@ -238,9 +250,16 @@ series resistor.
 
 The block draws 10.62 mW from 1.8 V at tt while running (9.31 mW at ss_cold
 and 1.62 V, 11.94 mW at ff_hot and 1.98 V), of which the tail takes about
-4.4 mA. With pd high the tail, the buffer and the bias block are off, ibias
-is clamped to vss, vbp is pulled to vdd and vbn and vvar to vss. The supply
-current in power-down is 0.0034 uA at ff_hot and 85 C, the worst of the three
+4.4 mA. pd high turns the buffer and the bias block off and clears the
+outputs at once, clamps ibias to vss, pulls vbp to vdd and pulls vbn and vvar
+to vss. The tail's gate follows vbp only through its noise filter (150 kOhm
+and 13 pF, about 2 us), and the wake bypass is off in power-down, so the tail
+current and the tank run down over about that time. In the pd cases run at
+tt the outputs cleared within 10 ns, but the tank still swung 1.13 V peak 40
+to 50 ns after pd rose and fell under 10 % of its amplitude only about 275 ns
+after, and the supply drew 0.73 mA on average from 20 ns to 1 us after pd
+rose. Only after the tail's gate has risen does the supply current fall to
+its power-down figure: 0.0034 uA at ff_hot and 85 C, the worst of the three
 corners, against at most 1 uA.
 
 9 Coil model
@@ -379,14 +398,29 @@ open (section 13).
 
 The notes below are for the synthesizer's designer.
 
-* Enable sequence: hold ibias at 100 uA, then take pd low. The wake pulse
-  lasts about 60 ns (59 to 72 ns over the corners) and the amplitude reaches
-  90 % within 54 ns. Allow 200 ns, the specification's start-up limit,
-  before the divider counts. The varactor gates return to vvar after the
-  pulse, and the frequency lies within 0.1 % of its settled value from
-  200 ns after enable (section 4).
-* Power-down: pd high stops the tank and clears the outputs at once, and the
-  next enable runs the whole wake-up again, however short the power-down.
+* Enable sequence: hold pd high until vdd and ibias (100 uA) are up, then take
+  pd low. The wake pulse fires only on pd's fall: in the pd cases run at tt,
+  with pd held low through a 20 ns vdd ramp, no wake pulse fired and the
+  oscillator had not started 2.5 us later, so the start-up missed 200 ns; with
+  pd held high through a 1 us ramp and then taken low, the amplitude reached
+  90 % 31.5 ns after pd fell. The wake pulse lasts about 60 ns (59 to 72 ns
+  over the corners) and the amplitude reaches 90 % within 54 ns. Allow 200 ns,
+  the specification's start-up limit, before the divider counts. After the
+  pulse the frequency still drifts over microseconds while the varactor gates'
+  mean settles (reset_switch_leakage): in the pd cases run at tt it fell
+  0.137 % between 200 ns and 3 us after enable and was still falling.
+* Power-down: pd high clears the outputs at once; the tail current and the
+  tank run down as the tail's gate rises through its filter (about 2 us), so
+  the power-down current of section 8 is reached only after that. A power-down
+  shorter than the wake delay truncates the next wake pulse, because the
+  delay's RC recharges only while pd is high and the trim amplifier starts
+  each pulse from zero. In the pd cases run at tt, after 20 ns of power-down
+  the pulse lasted 19.8 ns and the amplitude reached 90 % of its value before
+  the power-down only about 235 ns after pd fell, so the start-up missed
+  200 ns; after 1 us of power-down it was normal (a 60.4 ns pulse, 90 % after
+  35 ns). No power-down between 20 ns and 1 us was run. The real-number model
+  (section 11) clears the amplitude at once and runs the whole wake-up after
+  any power-down, so it shows neither effect.
 * Band selection: code 0 is the highest band and code 7 the lowest. Choose
   the band from a frequency count at Vctrl 0.9 V, since the covering band
   moves with the corner (band 0 at ss_cold, 3 at tt and 7 at ff_hot in the
@@ -412,8 +446,8 @@ The items below are open and stand in ``signoff/pending`` with their figures.
   worst 0.1469 % (wake_frequency_mismatch), and the outer corners' mismatch and the corner
   crossings miss several wake-up and coverage budgets
   (mismatch_outer_corners_wake, crossing_*).
-* The varactors' gate resistance and the gate reset switch's leakage are not
-  simulated (varactor_gate_resistance, reset_switch_leakage), and the boost
-  trim amplifier has no stability bench (trim_amplifier_stability).
+* The gate reset switch's leakage moves the varactor gates' mean over
+  microseconds that no bench runs (reset_switch_leakage), and the boost trim
+  amplifier has no stability bench (trim_amplifier_stability).
 * The phase noise at tt misses the plan's budget of -118 dBc/Hz by 0.1 dB
   (phase_noise_budget); the specification's rows are met.

@@ -399,3 +399,19 @@ J5  The gate reset ends with the wake pulse while    high      The gate reset re
     2.5 % off in frequency at 200 ns
 ==  ===============================================  ========  ===============================================  ===============================================
 
+15 Findings of the datasheet's power-down
+-----------------------------------------
+
+Transient runs that cycle pd on the datasheet's drawing showed the case
+below. It is a fault of the datasheet's text alone, found by running the
+block, not by a review of the plan, and it changes no circuit, so no fresh
+review of the plan was run. The table below lists the case and what covers
+it.
+
+==  ===============================================  ========  ===============================================  ===============================================
+Id  Failing case                                     Severity  Fix                                              Covered by
+==  ===============================================  ========  ===============================================  ===============================================
+P1  Datasheet claimed an instant stop at pd, a       medium    Sections 1, 6, 8 and 12 corrected                pd cases (datasheet, section 3); startup
+    whole wake-up after any power-down, 0.1 % from                                                              pending
+    200 ns, and no pd sequence at power-up
+==  ===============================================  ========  ===============================================  ===============================================
